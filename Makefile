@@ -1,0 +1,33 @@
+# Jontra: make build, then the targets below; every run goes through signoff
+SIGNOFF ?= signoff
+CONFIG  := signoff/jontra.toml
+PYTHON  ?= python3
+
+include syn/Makefile
+
+.PHONY: build typ corners mc wake test core model clean
+
+build: ctrl
+
+typ: build
+	$(SIGNOFF) sim $(CONFIG) conv --corner tt
+
+corners: build
+	$(SIGNOFF) sim $(CONFIG) conv
+
+mc: build
+	$(SIGNOFF) sim $(CONFIG) sarsteps --corner tt --samples 20
+	$(SIGNOFF) sim $(CONFIG) coarsesteps --corner tt --samples 20
+
+wake: build
+	$(SIGNOFF) sim $(CONFIG) wake
+
+test: build
+	$(PYTHON) -m pytest -q
+	$(MAKE) --no-print-directory ctrl-logic
+
+core model:
+	@echo "make $@: not built yet; it stands in signoff/pending" >&2; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,137 @@
+.include spice/sdt_cell.spice
+.include spice/tcomp.spice
+* four-stage SAR TDC of SDT cells
+* e leads l by the residue r in [0, 400) ps; sar3 is the 200 ps decision
+* cells run from vbn at 30 uA/um; all eight stage cells carry 2.5 um of legs when
+* unskewed, so both sides of a stage load alike and steps are pure current ratios
+.subckt sar_core e l rstb arm1 arm2 arm3 arm4 vbn sar3 sar2 sar1 sar0 done vdd vss
+
+* stage 1: e late by a fixed 200 ps
+xe1   e   e1  vss  rstb vbn vdd vss sdt_cell nb=0.736 ns=1.764   ; skew leg held out
+xl1   l   l1  vdd  rstb vbn vdd vss sdt_cell nb=0.736 ns=1.764   ; skew leg held in
+xc1   e1  l1  arm1 d1e d1l vdd vss tcomp
+
+* window 1: bias part and gate part, so decision 1 and its leg drive settle before the
+* earlier edge reaches the next skewed node
+xwe1  e1  w1e vss  rstb vbn vdd vss sdt_cell nb=2.5 ns=0.5
+xwl1  l1  w1l vss  rstb vbn vdd vss sdt_cell nb=2.5 ns=0.5
+xpwe1 g1e w1e vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnwe1 g1e w1e vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpwe2 h1e g1e vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnwe2 h1e g1e vss vss sg13_lv_nmos w=0.5u l=0.13u
+xqwe2 j1e h1e vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmwe2 j1e h1e vss vss sg13_lv_nmos w=0.5u l=0.13u
+xrwe2 i1e j1e vdd vdd sg13_lv_pmos w=2u l=0.13u
+xswe2 i1e j1e vss vss sg13_lv_nmos w=1u l=0.13u
+xpwl1 g1l w1l vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnwl1 g1l w1l vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpwl2 h1l g1l vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnwl2 h1l g1l vss vss sg13_lv_nmos w=0.5u l=0.13u
+xqwl2 j1l h1l vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmwl2 j1l h1l vss vss sg13_lv_nmos w=0.5u l=0.13u
+xrwl2 i1l j1l vdd vdd sg13_lv_pmos w=2u l=0.13u
+xswl2 i1l j1l vss vss sg13_lv_nmos w=1u l=0.13u
+* leg drive: e leads, so the e side of stage 2 loses its skew leg
+xps1e s2e d1e vdd vdd sg13_lv_pmos w=1u l=0.13u
+xns1e s2e d1e vss vss sg13_lv_nmos w=0.5u l=0.13u
+xps1l s2l d1l vdd vdd sg13_lv_pmos w=1u l=0.13u
+xns1l s2l d1l vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* stage 2: 100 ps
+xe2   i1e e2  s2e  rstb vbn vdd vss sdt_cell nb=1.119 ns=1.381
+xl2   i1l l2  s2l  rstb vbn vdd vss sdt_cell nb=1.119 ns=1.381
+xc2   e2  l2  arm2 d2e d2l vdd vss tcomp
+
+* window 2
+xwe2  e2  w2e vss  rstb vbn vdd vss sdt_cell nb=2.5 ns=0.5
+xwl2  l2  w2l vss  rstb vbn vdd vss sdt_cell nb=2.5 ns=0.5
+xpwe3 g2e w2e vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnwe3 g2e w2e vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpwe4 h2e g2e vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnwe4 h2e g2e vss vss sg13_lv_nmos w=0.5u l=0.13u
+xqwe4 j2e h2e vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmwe4 j2e h2e vss vss sg13_lv_nmos w=0.5u l=0.13u
+xrwe4 i2e j2e vdd vdd sg13_lv_pmos w=2u l=0.13u
+xswe4 i2e j2e vss vss sg13_lv_nmos w=1u l=0.13u
+xpwl3 g2l w2l vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnwl3 g2l w2l vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpwl4 h2l g2l vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnwl4 h2l g2l vss vss sg13_lv_nmos w=0.5u l=0.13u
+xqwl4 j2l h2l vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmwl4 j2l h2l vss vss sg13_lv_nmos w=0.5u l=0.13u
+xrwl4 i2l j2l vdd vdd sg13_lv_pmos w=2u l=0.13u
+xswl4 i2l j2l vss vss sg13_lv_nmos w=1u l=0.13u
+xps2e s3e d2e vdd vdd sg13_lv_pmos w=1u l=0.13u
+xns2e s3e d2e vss vss sg13_lv_nmos w=0.5u l=0.13u
+xps2l s3l d2l vdd vdd sg13_lv_pmos w=1u l=0.13u
+xns2l s3l d2l vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* stage 3: 50 ps
+xe3   i2e e3  s3e  rstb vbn vdd vss sdt_cell nb=1.556 ns=0.944
+xl3   i2l l3  s3l  rstb vbn vdd vss sdt_cell nb=1.556 ns=0.944
+xc3   e3  l3  arm3 d3e d3l vdd vss tcomp
+
+* window 3
+xwe3  e3  w3e vss  rstb vbn vdd vss sdt_cell nb=2.5 ns=0.5
+xwl3  l3  w3l vss  rstb vbn vdd vss sdt_cell nb=2.5 ns=0.5
+xpwe5 g3e w3e vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnwe5 g3e w3e vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpwe6 h3e g3e vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnwe6 h3e g3e vss vss sg13_lv_nmos w=0.5u l=0.13u
+xqwe6 j3e h3e vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmwe6 j3e h3e vss vss sg13_lv_nmos w=0.5u l=0.13u
+xrwe6 i3e j3e vdd vdd sg13_lv_pmos w=2u l=0.13u
+xswe6 i3e j3e vss vss sg13_lv_nmos w=1u l=0.13u
+xpwl5 g3l w3l vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnwl5 g3l w3l vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpwl6 h3l g3l vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnwl6 h3l g3l vss vss sg13_lv_nmos w=0.5u l=0.13u
+xqwl6 j3l h3l vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmwl6 j3l h3l vss vss sg13_lv_nmos w=0.5u l=0.13u
+xrwl6 i3l j3l vdd vdd sg13_lv_pmos w=2u l=0.13u
+xswl6 i3l j3l vss vss sg13_lv_nmos w=1u l=0.13u
+xps3e s4e d3e vdd vdd sg13_lv_pmos w=1u l=0.13u
+xns3e s4e d3e vss vss sg13_lv_nmos w=0.5u l=0.13u
+xps3l s4l d3l vdd vdd sg13_lv_pmos w=1u l=0.13u
+xns3l s4l d3l vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* stage 4: 25 ps
+xe4   i3e e4  s4e  rstb vbn vdd vss sdt_cell nb=1.943 ns=0.557
+xl4   i3l l4  s4l  rstb vbn vdd vss sdt_cell nb=1.943 ns=0.557
+xc4   e4  l4  arm4 d4e d4l vdd vss tcomp
+
+* decisions out, one buffer each so the latches see equal loads
+xpo3a o3 d1e vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xno3a o3 d1e vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpo3b sar3 o3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xno3b sar3 o3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpo2a o2 d2e vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xno2a o2 d2e vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpo2b sar2 o2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xno2b sar2 o2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpo1a o1 d3e vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xno1a o1 d3e vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpo1b sar1 o1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xno1b sar1 o1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpo0a o0 d4e vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xno0a o0 d4e vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpo0b sar0 o0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xno0b sar0 o0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+* dummy loads on the l-side decisions, matching the e side
+xpd1 dm1 d1l vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnd1 dm1 d1l vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpd2 dm2 d2l vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnd2 dm2 d2l vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpd3 dm3 d3l vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnd3 dm3 d3l vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpd4 dm4 d4l vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnd4 dm4 d4l vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* done: either side of the last comparator
+xpn1  dnp d4e vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpn2  dn  d4l dnp vdd sg13_lv_pmos w=1u l=0.13u
+xnn1  dn  d4e vss vss sg13_lv_nmos w=0.5u l=0.13u
+xnn2  dn  d4l vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpdn  done dn vdd vdd sg13_lv_pmos w=1u l=0.13u
+xndn  done dn vss vss sg13_lv_nmos w=0.5u l=0.13u
+.ends

@@ -1,0 +1,199 @@
+* conversion sequencer: clock gates, hold, ramp, capture clock, TDC reset, decision latches
+* hold follows the gated clock until both edge latches are set, so the sampler tracks
+* for the rest of the period; the capture clock is done delayed, held until the next
+* clock edge, and the decisions are latched under it, so the TDC reset that starts
+* 0.15 ns later cannot reach therm and sar before the next edge
+.subckt sequencer clk pd pd_a rst_force p n done t2 t1 t0 s3 s2 s1 s0
++ clk_g trk ramp rst_e clamp rstb capclk therm2 therm1 therm0 sar3 sar2 sar1 sar0 vdd vss
+
+* clock stop on the pin, one gate driven by the raw pd
+xpc1 ck_b clk  vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnc1 ck_b clk  vss vss sg13_lv_nmos w=1u l=0.13u
+xpc2 cg1  pd   vdd vdd sg13_lv_pmos w=4u l=0.13u       ; NOR2 (ck_b, pd), the sampling edge on the inner device
+xpc3 clk_g ck_b cg1 vdd sg13_lv_pmos w=4u l=0.13u
+xnc2 clk_g ck_b vss vss sg13_lv_nmos w=1u l=0.13u
+xnc3 clk_g pd  vss vss sg13_lv_nmos w=1u l=0.13u
+
+* safe state
+xps1 sm1  pd_a vdd vdd sg13_lv_pmos w=1u l=0.13u        ; NOR2 (pd_a, rst_force)
+xps2 safe_b rst_force sm1 vdd sg13_lv_pmos w=1u l=0.13u
+xns1 safe_b pd_a vss vss sg13_lv_nmos w=0.5u l=0.13u
+xns2 safe_b rst_force vss vss sg13_lv_nmos w=0.5u l=0.13u
+xps3 safe safe_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xns3 safe safe_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* latch-based clock gate: enable taken while clk_g is low, so no runt edge passes
+xpg1 ckg_b clk_g vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xng1 ckg_b clk_g vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpl1 enl clk_g safe_b vdd sg13_lv_pmos w=0.5u l=0.13u   ; pass while clk_g low
+xnl1 enl ckg_b safe_b vss sg13_lv_nmos w=0.5u l=0.13u
+xpl2 enl_b enl vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnl2 enl_b enl vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpl3 enq enl_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnl3 enq enl_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpl4 enl ckg_b enq vdd sg13_lv_pmos w=0.3u l=0.13u     ; keeper while clk_g high
+xnl4 enl clk_g enq vss sg13_lv_nmos w=0.3u l=0.13u
+xpa1 cs_b clk_g vdd vdd sg13_lv_pmos w=1u l=0.13u       ; NAND2 (clk_g, enq)
+xpa2 cs_b enq vdd vdd sg13_lv_pmos w=1u l=0.13u
+xna1 cs_b clk_g ca1 vss sg13_lv_nmos w=1u l=0.13u
+xna2 ca1 enq vss vss sg13_lv_nmos w=1u l=0.13u
+xpa3 clk_s cs_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+xna3 clk_s cs_b vss vss sg13_lv_nmos w=1u l=0.13u
+
+* hold: gated clock high and not both edges latched, one gate from clk_g
+xpb1 pn_b p vdd vdd sg13_lv_pmos w=0.5u l=0.13u         ; NAND2 (p, n)
+xpb2 pn_b n vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnb1 pn_b p pb1 vss sg13_lv_nmos w=0.5u l=0.13u
+xnb2 pb1 n vss vss sg13_lv_nmos w=0.5u l=0.13u
+xph1 hold_b clk_g vdd vdd sg13_lv_pmos w=1u l=0.13u     ; NAND3 (clk_g, enq, pn_b)
+xph2 hold_b enq vdd vdd sg13_lv_pmos w=1u l=0.13u
+xph4 hold_b pn_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnh1 hold_b clk_g hb1 vss sg13_lv_nmos w=2u l=0.13u
+xnh2 hb1 enq hb2 vss sg13_lv_nmos w=2u l=0.13u
+xnh4 hb2 pn_b vss vss sg13_lv_nmos w=2u l=0.13u
+
+* trk = not hold and not safe; the sampler's own drivers follow
+xpt1 tk_b hold_b vdd vdd sg13_lv_pmos w=1u l=0.13u      ; NAND2 (hold_b, safe_b)
+xpt2 tk_b safe_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnt1 tk_b hold_b tb1 vss sg13_lv_nmos w=2u l=0.13u
+xnt2 tb1 safe_b vss vss sg13_lv_nmos w=2u l=0.13u
+xpt3 trk tk_b vdd vdd sg13_lv_pmos w=4u l=0.13u          ; trk carries about 30 fF
+xnt3 trk tk_b vss vss sg13_lv_nmos w=2u l=0.13u
+
+* ramp: trk delayed by about the sampler's opening, so the sinks start on open switches
+xpr1 rm1 trk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnr1 rm1 trk vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpr2 rm2 rm1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnr2 rm2 rm1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpr3 rm3 safe vdd vdd sg13_lv_pmos w=2u l=0.13u          ; NOR2 (rm2, safe)
+xpr4 ramp rm2 rm3 vdd sg13_lv_pmos w=2u l=0.13u
+xnr3 ramp rm2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xnr4 ramp safe vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* done delayed, with the latch and its buffers at least 0.25 ns at ss: the flip-flops'
+* set-up plus two gates
+xpd1 dd1 done vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnd1 dd1 done vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpd2 dd4 dd1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnd2 dd4 dd1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* capture clock: NOR latch set by the delayed done, cleared by the next gated clock edge or safe
+xpq1 cq1 clk_s vdd vdd sg13_lv_pmos w=1u l=0.13u         ; NOR3 (clk_s, safe, cap_l)
+xpq2 cq2 safe cq1 vdd sg13_lv_pmos w=1u l=0.13u
+xpq3 capi cap_l cq2 vdd sg13_lv_pmos w=1u l=0.13u
+xnq1 capi clk_s vss vss sg13_lv_nmos w=0.5u l=0.13u
+xnq2 capi safe vss vss sg13_lv_nmos w=0.5u l=0.13u
+xnq3 capi cap_l vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpq4 cq4 dd4 vdd vdd sg13_lv_pmos w=1u l=0.13u           ; NOR2 (dd4, capi)
+xpq5 cap_l capi cq4 vdd sg13_lv_pmos w=1u l=0.13u
+xnq4 cap_l dd4 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xnq5 cap_l capi vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpq6 cap_n capi vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnq6 cap_n capi vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpq7 capclk cap_n vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnq7 capclk cap_n vss vss sg13_lv_nmos w=1u l=0.13u
+
+* TDC reset: from 0.15 ns after the capture clock until the clock pin rises, or safe;
+* it ends on the pin itself so the TDC is armed well before the earliest next edge
+xpe1 ce1 capclk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xne1 ce1 capclk vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpe2 ce2 ce1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xne2 ce2 ce1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpe3 ce3 ce2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xne3 ce3 ce2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpe4 ce4 ce3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xne4 ce4 ce3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpe5 rt_b capclk vdd vdd sg13_lv_pmos w=1u l=0.13u      ; NAND3 (capclk, ce4, ck_b)
+xpe6 rt_b ce4 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpe6b rt_b ck_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xne5 rt_b ck_b re1 vss sg13_lv_nmos w=1.5u l=0.13u
+xne6 re1 capclk re2 vss sg13_lv_nmos w=1.5u l=0.13u
+xne6b re2 ce4 vss vss sg13_lv_nmos w=1.5u l=0.13u
+xpe7 rst_any rt_b vdd vdd sg13_lv_pmos w=1u l=0.13u     ; NAND2 (rt_b, safe_b) = TDC reset or safe
+xpe8 rst_any safe_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xne7 rst_any rt_b ra1 vss sg13_lv_nmos w=1u l=0.13u
+xne8 ra1 safe_b vss vss sg13_lv_nmos w=1u l=0.13u
+xpe9 rstb rst_any vdd vdd sg13_lv_pmos w=6u l=0.13u      ; rstb reaches every SDT cell and comparator
+xne9 rstb rst_any vss vss sg13_lv_nmos w=3u l=0.13u
+xpe10 re_b rst_any vdd vdd sg13_lv_pmos w=1u l=0.13u
+xne10 re_b rst_any vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpe11 rst_e re_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+xne11 rst_e re_b vss vss sg13_lv_nmos w=1u l=0.13u
+xpe12 clamp safe_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u   ; clamp = safe
+xne12 clamp safe_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+cwrs rstb vss 20f                                         ; wire estimate, rstb across the TDC
+
+* decision latches: transparent while capclk is low, hold under it
+xpk1 cap_b capclk vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnk1 cap_b capclk vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpit2 mt2 capclk t2 vdd sg13_lv_pmos w=0.5u l=0.13u
+xnit2 mt2 cap_b t2 vss sg13_lv_nmos w=0.5u l=0.13u
+xpmt2 bt2 mt2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnmt2 bt2 mt2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpot2 therm2 bt2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnot2 therm2 bt2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpft2 mt2 cap_b kt2 vdd sg13_lv_pmos w=0.3u l=0.13u
+xnft2 mt2 capclk kt2 vss sg13_lv_nmos w=0.3u l=0.13u
+xpkt2 kt2 bt2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xnkt2 kt2 bt2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpit1 mt1 capclk t1 vdd sg13_lv_pmos w=0.5u l=0.13u
+xnit1 mt1 cap_b t1 vss sg13_lv_nmos w=0.5u l=0.13u
+xpmt1 bt1 mt1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnmt1 bt1 mt1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpot1 therm1 bt1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnot1 therm1 bt1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpft1 mt1 cap_b kt1 vdd sg13_lv_pmos w=0.3u l=0.13u
+xnft1 mt1 capclk kt1 vss sg13_lv_nmos w=0.3u l=0.13u
+xpkt1 kt1 bt1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xnkt1 kt1 bt1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpit0 mt0 capclk t0 vdd sg13_lv_pmos w=0.5u l=0.13u
+xnit0 mt0 cap_b t0 vss sg13_lv_nmos w=0.5u l=0.13u
+xpmt0 bt0 mt0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnmt0 bt0 mt0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpot0 therm0 bt0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnot0 therm0 bt0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpft0 mt0 cap_b kt0 vdd sg13_lv_pmos w=0.3u l=0.13u
+xnft0 mt0 capclk kt0 vss sg13_lv_nmos w=0.3u l=0.13u
+xpkt0 kt0 bt0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xnkt0 kt0 bt0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpis3 ms3 capclk s3 vdd sg13_lv_pmos w=0.5u l=0.13u
+xnis3 ms3 cap_b s3 vss sg13_lv_nmos w=0.5u l=0.13u
+xpms3 bs3 ms3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnms3 bs3 ms3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpos3 sar3 bs3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnos3 sar3 bs3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpfs3 ms3 cap_b ks3 vdd sg13_lv_pmos w=0.3u l=0.13u
+xnfs3 ms3 capclk ks3 vss sg13_lv_nmos w=0.3u l=0.13u
+xpks3 ks3 bs3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xnks3 ks3 bs3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpis2 ms2 capclk s2 vdd sg13_lv_pmos w=0.5u l=0.13u
+xnis2 ms2 cap_b s2 vss sg13_lv_nmos w=0.5u l=0.13u
+xpms2 bs2 ms2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnms2 bs2 ms2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpos2 sar2 bs2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnos2 sar2 bs2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpfs2 ms2 cap_b ks2 vdd sg13_lv_pmos w=0.3u l=0.13u
+xnfs2 ms2 capclk ks2 vss sg13_lv_nmos w=0.3u l=0.13u
+xpks2 ks2 bs2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xnks2 ks2 bs2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpis1 ms1 capclk s1 vdd sg13_lv_pmos w=0.5u l=0.13u
+xnis1 ms1 cap_b s1 vss sg13_lv_nmos w=0.5u l=0.13u
+xpms1 bs1 ms1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnms1 bs1 ms1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpos1 sar1 bs1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnos1 sar1 bs1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpfs1 ms1 cap_b ks1 vdd sg13_lv_pmos w=0.3u l=0.13u
+xnfs1 ms1 capclk ks1 vss sg13_lv_nmos w=0.3u l=0.13u
+xpks1 ks1 bs1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xnks1 ks1 bs1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpis0 ms0 capclk s0 vdd sg13_lv_pmos w=0.5u l=0.13u
+xnis0 ms0 cap_b s0 vss sg13_lv_nmos w=0.5u l=0.13u
+xpms0 bs0 ms0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnms0 bs0 ms0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpos0 sar0 bs0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnos0 sar0 bs0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpfs0 ms0 cap_b ks0 vdd sg13_lv_pmos w=0.3u l=0.13u
+xnfs0 ms0 capclk ks0 vss sg13_lv_nmos w=0.3u l=0.13u
+xpks0 ks0 bs0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xnks0 ks0 bs0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+.ends

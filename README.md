@@ -1,0 +1,57 @@
+# Jontra
+
+Jontra is a 6-bit, 200 MS/s two-step time-domain ADC in IHP SG13G2, built from 1.2 V lv MOS and cap_cmim. It digitises a processor's supply droop, so it sleeps most of the time and wakes around workload transitions. The input is sampled on two capacitors, each capacitor is discharged by a matched NMOS current sink, and an edge latch fires on each side when its ramp crosses a detector's threshold. The time between the two edges is the input, 25 ps a code. A two-bit flash on a coarse line of selective delay tuning (SDT) cells picks one of four 400 ps bins, a residue edge selector passes the two edges that bracket the residue, and a four-stage SAR TDC of SDT cells resolves it to 25 ps. The control logic is synthesisable SystemVerilog.
+
+```
+ clk  pd        trim[3:0] ctrim[2:0]   ibias
+  |    |            |         |          |
+  v    v            v         v          v
+ sequencer ----+   bias (mirrors, trims, held lines)
+  |  trk  ramp |     | vbn_ramp, vcas         | vbn_sdt, vbn_crs
+  v       v    |     v                        v
+ vinp -> sampler -> vtc --p,n--> coarse --taps--> residue_sel --e,l--> sar_core
+ vinn ->  (Cs)    (sinks,        (five SDT taps,  (per-bin delay,     (four SDT stages,
+                   detectors,     three time       decode, matched     four time
+                   edge latches)  comparators)     mux)                comparators)
+                                     | therm[2:0]                          | sar[3:0], done
+                                     v                                     v
+                         sequencer latches, capture clock --> jontra_ctrl --> code[5:0], valid
+```
+
+## Results
+
+__RESULTS__
+
+## Setting up and running
+
+The project needs the `signoff` command, which judges every figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. ngspice 45 with the Icarus co-simulation library, Icarus Verilog, Yosys with read_slang and the IHP SG13G2 kit under `$PDK_ROOT` must be installed.
+
+On a fresh clone, the main job and the tests are:
+
+```
+bash .ci/run        # venv, build, tests, then signoff run signoff/jontra.toml
+make test           # the tests alone, after make build
+```
+
+| Target | What it runs |
+|---|---|
+| `make build` | the RTL for co-simulation, the synthesised netlist of jontra_ctrl and its cell-level SPICE |
+| `make typ` | conv at tt: trim search, the 64-point sine, SNDR, power and the codes |
+| `make corners` | conv at every corner |
+| `make mc` | sarsteps and coarsesteps with 20 fixed-seed mismatch samples at tt |
+| `make wake` | power-down release with a DC input at two clock phases |
+| `make test` | the measurement code's tests and the logic bench in Icarus |
+| `make core`, `make model` | not built yet (see `signoff/pending`) |
+
+The benches run from the project's root and need Python with numpy and scipy (the venv that `.ci/run` makes). `signoff sim signoff/jontra.toml BENCH --corner tt` runs any one bench.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one hand-written subcircuit a file; `jontra_core.spice` wires the blocks |
+| `benches/` | plain ngspice decks, and the command benches conv, wake and pdcur in Python |
+| `rtl/`, `syn/` | jontra_ctrl and its Yosys synthesis to the kit's cells |
+| `jontra_meas/` | spectrum, sine histogram, records and ngspice helpers, with tests in `tests/` |
+| `signoff/` | the configuration, the locked limits and the list of open items |
+| `doc/` | the design review and short notes on the design failures met |
