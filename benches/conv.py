@@ -85,9 +85,10 @@ rn sn vinn 100
 def sar_lsb():
     """The first SAR threshold is 8 LSB: bisection on the residue, sar_core alone."""
     body = f"""vdd vdd 0 {VDD}
-ibn 0 vbn 30u
-xdn vbn vbn 0 0 sg13_lv_nmos w=1u l=0.5u
-cdn vbn 0 2p
+vib vddib 0 {VDD}
+iib vddib ibias 2u
+vpd pd_a 0 0
+""" + trims(8, 3) + f"""xbias ibias pd_a trim3 trim2 trim1 trim0 ctrim2 ctrim1 ctrim0 vbn_ramp vcas vbn vbc vdd 0 bias
 ve ea 0 pulse(0 {VDD} 300p 50p 50p 4n 8n)
 vl la 0 pulse(0 {VDD} {{300p+r}} 50p 50p 4n 8n)
 xpe1 eb ea vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -128,11 +129,11 @@ echo "threshold_ps = $&q_t"
     return values(log, ["threshold_ps"], "sar")["threshold_ps"] / 8
 
 
-def coarse_step(ctrim):
-    """Residue jump across the middle flash threshold, with the core's own bias."""
+def coarse_step(ctrim, centre):
+    """Residue jump across the flash threshold at centre, with the core's own bias."""
     lines = []
     for sign, name in ((-1, "below"), (1, "above")):
-        dt = sign * 30e-12
+        dt = centre + sign * 30e-12
         lines.append(f"""coarse step {name}
 vdd vdd 0 {VDD}
 vib vddib 0 {VDD}
@@ -165,30 +166,32 @@ echo "residue_ps = $&q_r"
     got = []
     for text, name in zip(lines, ("below", "above")):
         title, body = text.split("\n", 1)
-        log = run(head(title) + body, WORK / "trim", f"coarse{ctrim}_{name}")
+        log = run(head(title) + body, WORK / "trim", f"coarse{ctrim}_{int(centre * 1e12)}_{name}")
         got.append(values(log, ["residue_ps"], name)["residue_ps"])
     return got[0] - got[1] + 60.0
 
 
 def vtc_span(trim, ctrim):
     """dt(+0.3 V) - dt(-0.3 V) of the edge latches, whole core with pd_a and rst_force held low."""
-    switch = edge(4) - 2e-9
+    start = FIRST_CONVERSION
+    switch = edge(start + 3) - 2e-9
+    release = edge(start - 1) + 2.6e-9
     body = supplies() + trims(trim, ctrim) + clock() + f"""vip sp 0 pwl(0 {VCM + 0.15} {switch:.4e} {VCM + 0.15} {switch + 50e-12:.4e} {VCM - 0.15})
 vin sn 0 pwl(0 {VCM - 0.15} {switch:.4e} {VCM - 0.15} {switch + 50e-12:.4e} {VCM + 0.15})
 rp sp vinp 100
 rn sn vinn 100
 vpd pd 0 0
-vpda pd_a 0 0
+vpda pd_a 0 pwl(0 {VDD} {release:.4e} {VDD} {release + 50e-12:.4e} 0)
 vrf rst_force 0 0
 """ + CORE + f"""cload_therm therm2 0 3f
 .control
 set num_threads=1
 save v(xcore.p) v(xcore.n)
-tran {STEP} {edge(7):.4e} uic
-meas tran q_p1 when v(xcore.p)={VDD / 2} rise=1 from={edge(3):.4e}
-meas tran q_n1 when v(xcore.n)={VDD / 2} rise=1 from={edge(3):.4e}
-meas tran q_p2 when v(xcore.p)={VDD / 2} rise=1 from={edge(6):.4e}
-meas tran q_n2 when v(xcore.n)={VDD / 2} rise=1 from={edge(6):.4e}
+tran {STEP} {edge(start + 6):.4e} uic
+meas tran q_p1 when v(xcore.p)={VDD / 2} rise=1 from={edge(start + 2):.4e}
+meas tran q_n1 when v(xcore.n)={VDD / 2} rise=1 from={edge(start + 2):.4e}
+meas tran q_p2 when v(xcore.p)={VDD / 2} rise=1 from={edge(start + 5):.4e}
+meas tran q_n2 when v(xcore.n)={VDD / 2} rise=1 from={edge(start + 5):.4e}
 let q_span = ((q_p1 - q_n1) - (q_p2 - q_n2)) * 1e12
 echo "span_ps = $&q_span"
 .endc
@@ -210,10 +213,11 @@ def coarse_current(code):
 
 def trim_search(pool):
     lsb = pool.submit(sar_lsb)
-    step3 = pool.submit(coarse_step, 3)
+    coarse = [pool.submit(coarse_step, 3, centre) for centre in (-400e-12, 0.0, 400e-12)]
     spans = {code: pool.submit(vtc_span, code, 3) for code in (4, 11)}
-    lsb, step3 = lsb.result(), step3.result()
-    # coarse step goes as 1/current; pick the ctrim that makes it 16 SAR LSB
+    lsb = lsb.result()
+    step3 = float(np.mean([future.result() for future in coarse]))
+    # coarse step goes as 1/current; pick the ctrim that makes the mean of the three 16 SAR LSB
     steps = {code: step3 * coarse_current(3) / coarse_current(code) for code in range(8)}
     ctrim = min(steps, key=lambda code: abs(steps[code] - 16 * lsb))
     target = 48 * steps[ctrim] / 16          # 0.6 V is 48 LSB

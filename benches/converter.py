@@ -10,7 +10,11 @@ ROOT = Path.cwd()
 PERIOD = 5e-9
 VCM = 0.85
 FIRST_EDGE = 1e-9                             # clk edges at FIRST_EDGE + k * PERIOD
-FIRST_CONVERSION = 3                          # reset release, two synchroniser edges, then conversions
+FIRST_CONVERSION = 10                         # reset release, two synchroniser edges, then conversions
+# The logic reset is held for the first 40 ns. The bias lines start from their operating
+# point on their capacitors, but ngspice starts the kit's transistor charges at zero under
+# uic, which pulls the ibias node to about 0.07 V; it recovers in power-down, with the
+# lines held, before pd_a releases them.
 STEP = os.environ.get("JONTRA_STEP", "10p")   # maximum time step, from the convergence check
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
@@ -66,7 +70,8 @@ rclk clk_src clk 100
 CORE = ("xcore vinp vinn clk pd ibias trim3 trim2 trim1 trim0 ctrim2 ctrim1 ctrim0 pd_a rst_force clk_g capclk "
         "therm2 therm1 therm0 sar3 sar2 sar1 sar0 vdd 0 jontra_core\n")
 
-RESET = f"""vrst rst_src 0 pwl(0 {DVDD} 0.5n {DVDD} 0.55n 0 3.5n 0 3.55n {DVDD})
+RELEASE = FIRST_EDGE + (FIRST_CONVERSION - 3) * PERIOD + 2.55e-9
+RESET = f"""vrst rst_src 0 pwl(0 {DVDD} 0.5n {DVDD} 0.55n 0 {RELEASE - 50e-12:.4e} 0 {RELEASE:.4e} {DVDD})
 rrst rst_src rst_n 100
 """
 

@@ -59,7 +59,7 @@ while q_j < 3
   let q_lo = q_centre[q_j] - 60e-12
   let q_hi = q_centre[q_j] + 60e-12
   let q_k = 0
-  while q_k < 8
+  while q_k < 14
     let q_mid = (q_lo + q_hi) / 2
     alterparam dt = $&q_mid
     reset
@@ -91,7 +91,8 @@ while q_k < 4
   reset
   tran 2p 2n
   meas tran q_t0 when v(tn0)=0.6 rise=1
-  meas tran q_t1 when v(c1a)=0.6 rise=1
+  let q_s = v(c1a) + v(c1b)
+  meas tran q_t1 when q_s=0.6 rise=1
   let q_out[q_k] = (q_t1 - q_t0) * 1e12
   let q_k = q_k + 1
 end

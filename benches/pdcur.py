@@ -11,7 +11,7 @@ from converter import (bias_ic, CORE, LOGIC, STEP, VCM, VDD, WORK, clock, edge, 
 from jontra_meas import worst  # noqa: E402
 from jontra_meas.ngspice import SimulationError, run, values  # noqa: E402
 
-ENTRY_EDGE = 6                     # conversions run from edge 3
+ENTRY_EDGE = 13                    # conversions run from edge 10
 ENTRIES = {"ramp": 0.6e-9, "tdc": 2.5e-9, "tracking": 4.6e-9}
 SETTLE = 15e-9                     # leakage settles, the bias lines discharge
 WINDOW = 20e-9

@@ -13,7 +13,7 @@ from jontra_meas.ngspice import SimulationError, run  # noqa: E402
 
 VIN = 0.19                       # differential, code 47 ideal, away from a bin edge
 PHASES = (0.3e-9, 2.6e-9)        # release just after an edge and late in the period
-RELEASE_EDGE = 4                 # logic reset and synchroniser settle first
+RELEASE_EDGE = 10               # the bias settles in power-down first (see converter.py)
 PERIODS_AFTER = 12
 TRIM, CTRIM = 7, 3
 

@@ -5,7 +5,7 @@
 * bin 2 must wait for a comparator whose inputs come 400 ps after its tap (n against
 * n+400 and p), so only its pair carries the long D: a 400 ps step of the coarse cell,
 * which tracks the coarse step, then a plain cell and gates. The other pairs' selects are
-* decided about when their own taps arrive, and two plain cells and gates cover them.
+* decided about when their own taps arrive, and three plain cells and gates cover them.
 .subckt residue_sel tn0 tn4 tp0 tp4 tp8 c2a c2b c1a c1b c0a c0b rstb vbn e l vdd vss
 
 * long D, bin 2 pair
@@ -40,15 +40,20 @@ xng4 dp0l ld0b vss vss sg13_lv_nmos w=1u l=0.13u
 
 * short D, the other pairs
 xsn0 tn0 sa0x vss rstb vbn vdd vss sdt_cell nb=4 ns=0.5 ll=1.5
-xsn0b sa0x sa0 vss rstb vbn vdd vss sdt_cell nb=4 ns=0.5 ll=1.5
+xsn0b sa0x sa0y vss rstb vbn vdd vss sdt_cell nb=4 ns=0.5 ll=1.5
+xsn0c sa0y sa0 vss rstb vbn vdd vss sdt_cell nb=4 ns=0.5 ll=1.5
 xsn4 tn4 sa4x vss rstb vbn vdd vss sdt_cell nb=4 ns=0.5 ll=1.5
-xsn4b sa4x sa4 vss rstb vbn vdd vss sdt_cell nb=4 ns=0.5 ll=1.5
+xsn4b sa4x sa4y vss rstb vbn vdd vss sdt_cell nb=4 ns=0.5 ll=1.5
+xsn4c sa4y sa4 vss rstb vbn vdd vss sdt_cell nb=4 ns=0.5 ll=1.5
 xsp0 tp0 sc0x vss rstb vbn vdd vss sdt_cell nb=4 ns=0.5 ll=1.5
-xsp0b sc0x sc0 vss rstb vbn vdd vss sdt_cell nb=4 ns=0.5 ll=1.5
+xsp0b sc0x sc0y vss rstb vbn vdd vss sdt_cell nb=4 ns=0.5 ll=1.5
+xsp0c sc0y sc0 vss rstb vbn vdd vss sdt_cell nb=4 ns=0.5 ll=1.5
 xsp4 tp4 sc4x vss rstb vbn vdd vss sdt_cell nb=4 ns=0.5 ll=1.5
-xsp4b sc4x sc4 vss rstb vbn vdd vss sdt_cell nb=4 ns=0.5 ll=1.5
+xsp4b sc4x sc4y vss rstb vbn vdd vss sdt_cell nb=4 ns=0.5 ll=1.5
+xsp4c sc4y sc4 vss rstb vbn vdd vss sdt_cell nb=4 ns=0.5 ll=1.5
 xsp8 tp8 sc8x vss rstb vbn vdd vss sdt_cell nb=4 ns=0.5 ll=1.5
-xsp8b sc8x sc8 vss rstb vbn vdd vss sdt_cell nb=4 ns=0.5 ll=1.5
+xsp8b sc8x sc8y vss rstb vbn vdd vss sdt_cell nb=4 ns=0.5 ll=1.5
+xsp8c sc8y sc8 vss rstb vbn vdd vss sdt_cell nb=4 ns=0.5 ll=1.5
 xpg5 sa0b sa0 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xng5 sa0b sa0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xpg6 dn0s sa0b vdd vdd sg13_lv_pmos w=2u l=0.13u

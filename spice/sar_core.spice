@@ -7,8 +7,8 @@
 .subckt sar_core e l rstb arm1 arm2 arm3 arm4 vbn sar3 sar2 sar1 sar0 done vdd vss
 
 * stage 1: e late by a fixed 200 ps
-xe1   e   e1  vss  rstb vbn vdd vss sdt_cell nb=0.736 ns=1.764   ; skew leg held out
-xl1   l   l1  vdd  rstb vbn vdd vss sdt_cell nb=0.736 ns=1.764   ; skew leg held in
+xe1   e   e1  vss  rstb vbn vdd vss sdt_cell nb=0.731 ns=1.769   ; skew leg held out
+xl1   l   l1  vdd  rstb vbn vdd vss sdt_cell nb=0.731 ns=1.769   ; skew leg held in
 xc1   e1  l1  arm1 d1e d1l vdd vss tcomp
 
 * window 1: bias part and gate part, so decision 1 and its leg drive settle before the
@@ -71,34 +71,14 @@ xe3   i2e e3  s3e  rstb vbn vdd vss sdt_cell nb=1.556 ns=0.944
 xl3   i2l l3  s3l  rstb vbn vdd vss sdt_cell nb=1.556 ns=0.944
 xc3   e3  l3  arm3 d3e d3l vdd vss tcomp
 
-* window 3
-xwe3  e3  w3e vss  rstb vbn vdd vss sdt_cell nb=2.5 ns=0.5
-xwl3  l3  w3l vss  rstb vbn vdd vss sdt_cell nb=2.5 ns=0.5
-xpwe5 g3e w3e vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnwe5 g3e w3e vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpwe6 h3e g3e vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnwe6 h3e g3e vss vss sg13_lv_nmos w=0.5u l=0.13u
-xqwe6 j3e h3e vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmwe6 j3e h3e vss vss sg13_lv_nmos w=0.5u l=0.13u
-xrwe6 i3e j3e vdd vdd sg13_lv_pmos w=2u l=0.13u
-xswe6 i3e j3e vss vss sg13_lv_nmos w=1u l=0.13u
-xpwl5 g3l w3l vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnwl5 g3l w3l vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpwl6 h3l g3l vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnwl6 h3l g3l vss vss sg13_lv_nmos w=0.5u l=0.13u
-xqwl6 j3l h3l vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmwl6 j3l h3l vss vss sg13_lv_nmos w=0.5u l=0.13u
-xrwl6 i3l j3l vdd vdd sg13_lv_pmos w=2u l=0.13u
-xswl6 i3l j3l vss vss sg13_lv_nmos w=1u l=0.13u
-xps3e s4e d3e vdd vdd sg13_lv_pmos w=1u l=0.13u
-xns3e s4e d3e vss vss sg13_lv_nmos w=0.5u l=0.13u
-xps3l s4l d3l vdd vdd sg13_lv_pmos w=1u l=0.13u
-xns3l s4l d3l vss vss sg13_lv_nmos w=0.5u l=0.13u
-
-* stage 4: 25 ps
-xe4   i3e e4  s4e  rstb vbn vdd vss sdt_cell nb=1.943 ns=0.557
-xl4   i3l l4  s4l  rstb vbn vdd vss sdt_cell nb=1.943 ns=0.557
-xc4   e4  l4  arm4 d4e d4l vdd vss tcomp
+* stage 4: 25 ps, both ways at once from the stage 3 edges; pair a has e late (decision 3
+* says e led), pair b has l late, and decision 3 picks the answer, so stage 4 needs no window
+xe4a  e3  e4a vss  rstb vbn vdd vss sdt_cell nb=1.938 ns=0.562
+xl4a  l3  l4a vdd  rstb vbn vdd vss sdt_cell nb=1.938 ns=0.562
+xe4b  e3  e4b vdd  rstb vbn vdd vss sdt_cell nb=1.938 ns=0.562
+xl4b  l3  l4b vss  rstb vbn vdd vss sdt_cell nb=1.938 ns=0.562
+xc4a  e4a l4a arm4 d4ae d4al vdd vss tcomp
+xc4b  e4b l4b arm4 d4be d4bl vdd vss tcomp
 
 * decisions out, one buffer each so the latches see equal loads
 xpo3a o3 d1e vdd vdd sg13_lv_pmos w=0.5u l=0.13u
@@ -113,10 +93,17 @@ xpo1a o1 d3e vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xno1a o1 d3e vss vss sg13_lv_nmos w=0.3u l=0.13u
 xpo1b sar1 o1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xno1b sar1 o1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpo0a o0 d4e vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xno0a o0 d4e vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpo0b sar0 o0 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xno0b sar0 o0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+* sar0 = d3e.d4ae + d3l.d4be, an AOI22 and an inverter
+xpo0a o0 d3e pa0 vdd sg13_lv_pmos w=1u l=0.13u
+xpo0b o0 d4ae pa0 vdd sg13_lv_pmos w=1u l=0.13u
+xpo0c pa0 d3l vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpo0d pa0 d4be vdd vdd sg13_lv_pmos w=1u l=0.13u
+xno0a o0 d3e na0 vss sg13_lv_nmos w=0.5u l=0.13u
+xno0b na0 d4ae vss vss sg13_lv_nmos w=0.5u l=0.13u
+xno0c o0 d3l nb0 vss sg13_lv_nmos w=0.5u l=0.13u
+xno0d nb0 d4be vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpo0e sar0 o0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xno0e sar0 o0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 * dummy loads on the l-side decisions, matching the e side
 xpd1 dm1 d1l vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xnd1 dm1 d1l vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -124,14 +111,28 @@ xpd2 dm2 d2l vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xnd2 dm2 d2l vss vss sg13_lv_nmos w=0.3u l=0.13u
 xpd3 dm3 d3l vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xnd3 dm3 d3l vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpd4 dm4 d4l vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xnd4 dm4 d4l vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpd4 dm4 d4al vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnd4 dm4 d4al vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpd5 dm5 d4bl vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnd5 dm5 d4bl vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* done: either side of the last comparator
-xpn1  dnp d4e vdd vdd sg13_lv_pmos w=1u l=0.13u
-xpn2  dn  d4l dnp vdd sg13_lv_pmos w=1u l=0.13u
-xnn1  dn  d4e vss vss sg13_lv_nmos w=0.5u l=0.13u
-xnn2  dn  d4l vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpdn  done dn vdd vdd sg13_lv_pmos w=1u l=0.13u
-xndn  done dn vss vss sg13_lv_nmos w=0.5u l=0.13u
+* done: comparator 3 and both stage 4 comparators decided
+xpn1  dp1 d3e vdd vdd sg13_lv_pmos w=1u l=0.13u           ; x3 = NOR2 (d3e, d3l)
+xpn2  x3  d3l dp1 vdd sg13_lv_pmos w=1u l=0.13u
+xnn1  x3  d3e vss vss sg13_lv_nmos w=0.5u l=0.13u
+xnn2  x3  d3l vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpn3  dp2 d4ae vdd vdd sg13_lv_pmos w=1u l=0.13u          ; xa = NOR2 (d4ae, d4al)
+xpn4  xa  d4al dp2 vdd sg13_lv_pmos w=1u l=0.13u
+xnn3  xa  d4ae vss vss sg13_lv_nmos w=0.5u l=0.13u
+xnn4  xa  d4al vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpn5  dp3 d4be vdd vdd sg13_lv_pmos w=1u l=0.13u          ; xb = NOR2 (d4be, d4bl)
+xpn6  xb  d4bl dp3 vdd sg13_lv_pmos w=1u l=0.13u
+xnn5  xb  d4be vss vss sg13_lv_nmos w=0.5u l=0.13u
+xnn6  xb  d4bl vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpn7  dq1 x3  vdd vdd sg13_lv_pmos w=1.5u l=0.13u         ; done = NOR3 (x3, xa, xb)
+xpn8  dq2 xa  dq1 vdd sg13_lv_pmos w=1.5u l=0.13u
+xpn9  done xb dq2 vdd sg13_lv_pmos w=1.5u l=0.13u
+xnn7  done x3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xnn8  done xa vss vss sg13_lv_nmos w=0.5u l=0.13u
+xnn9  done xb vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends

@@ -1,8 +1,8 @@
-* conversion sequencer: clock gates, hold, ramp, capture clock, TDC reset, decision latches
-* hold follows the gated clock until both edge latches are set, so the sampler tracks
-* for the rest of the period; the capture clock is done delayed, held until the next
-* clock edge, and the decisions are latched under it, so the TDC reset that starts
-* 0.15 ns later cannot reach therm and sar before the next edge
+* conversion sequencer: clock gates, reset pulse, hold latch, ramp, capture clock, decision latches
+* Each gated clock edge resets the edge latches and the TDC for about 0.15 ns, so a late or
+* missing done never stops the next conversion. The capture clock is done delayed; it and
+* the decision latches under it hold therm and sar until 0.5 ns after the next edge, well
+* past the TDC reset and the logic's clock tree.
 .subckt sequencer clk pd pd_a rst_force p n done t2 t1 t0 s3 s2 s1 s0
 + clk_g trk ramp rst_e clamp rstb capclk therm2 therm1 therm0 sar3 sar2 sar1 sar0 vdd vss
 
@@ -40,24 +40,48 @@ xna2 ca1 enq vss vss sg13_lv_nmos w=1u l=0.13u
 xpa3 clk_s cs_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 xna3 clk_s cs_b vss vss sg13_lv_nmos w=1u l=0.13u
 
-* hold: gated clock high and not both edges latched, one gate from clk_g
+* reset pulse on each gated clock edge: clk_s and clk_s inverted after three gates and 13 fF
+xpu1 cu1 clk_s vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnu1 cu1 clk_s vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpu2 cu2 cu1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnu2 cu2 cu1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpu3 cu3 cu2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnu3 cu3 cu2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xcu1 cu2 vss cap_cmim w=3u l=3u                          ; 13 fF: the pulse must clear the edge latches at ss
+xpu4 pul_b clk_s vdd vdd sg13_lv_pmos w=2u l=0.13u       ; NAND2 (clk_s, cu3)
+xpu5 pul_b cu3 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnu4 pul_b clk_s pu1 vss sg13_lv_nmos w=2u l=0.13u
+xnu5 pu1 cu3 vss vss sg13_lv_nmos w=2u l=0.13u
+
+* hold latch: set by the reset pulse, which wins; cleared once both edge latches are set
 xpb1 pn_b p vdd vdd sg13_lv_pmos w=0.5u l=0.13u         ; NAND2 (p, n)
 xpb2 pn_b n vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xnb1 pn_b p pb1 vss sg13_lv_nmos w=0.5u l=0.13u
 xnb2 pb1 n vss vss sg13_lv_nmos w=0.5u l=0.13u
-xph1 hold_b clk_g vdd vdd sg13_lv_pmos w=1u l=0.13u     ; NAND3 (clk_g, enq, pn_b)
-xph2 hold_b enq vdd vdd sg13_lv_pmos w=1u l=0.13u
-xph4 hold_b pn_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnh1 hold_b clk_g hb1 vss sg13_lv_nmos w=2u l=0.13u
-xnh2 hb1 enq hb2 vss sg13_lv_nmos w=2u l=0.13u
-xnh4 hb2 pn_b vss vss sg13_lv_nmos w=2u l=0.13u
+xph1 hold_b hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u    ; hold_b = NAND2 (hold, pn_b)
+xph2 hold_b pn_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnh1 hold_b hold hb1 vss sg13_lv_nmos w=0.5u l=0.13u
+xnh2 hb1 pn_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpf1 set_b rst_any vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; set_b = NAND2 (rst_any, safe_b): the reset
+xpf2 set_b safe_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u  ; as it reaches the edge latches, so the set
+xnf1 set_b rst_any sf1 vss sg13_lv_nmos w=1u l=0.13u   ; outlasts p and n, but never in the safe state
+xnf2 sf1 safe_b vss vss sg13_lv_nmos w=1u l=0.13u
+xph3 hold set_b vdd vdd sg13_lv_pmos w=2u l=0.13u       ; hold = NAND2 (set_b, hold_b)
+xph4 hold hold_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnh4 hold set_b hb2 vss sg13_lv_nmos w=1u l=0.13u
+xnh5 hb2 hold_b vss vss sg13_lv_nmos w=1u l=0.13u
 
-* trk = not hold and not safe; the sampler's own drivers follow
-xpt1 tk_b hold_b vdd vdd sg13_lv_pmos w=1u l=0.13u      ; NAND2 (hold_b, safe_b)
-xpt2 tk_b safe_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnt1 tk_b hold_b tb1 vss sg13_lv_nmos w=2u l=0.13u
-xnt2 tb1 safe_b vss vss sg13_lv_nmos w=2u l=0.13u
-xpt3 trk tk_b vdd vdd sg13_lv_pmos w=4u l=0.13u          ; trk carries about 30 fF
+* trk: low while the gated clock is high or hold is set, and in the safe state; the clock
+* itself opens the switches, five gates from the pin, and hold keeps them open
+xpt0 hb hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnt0 hb hold vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpt1 tk_b cs_b vdd vdd sg13_lv_pmos w=2u l=0.13u        ; NAND3 (cs_b, hb, safe_b)
+xpt2 tk_b hb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xpt4 tk_b safe_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnt1 tk_b cs_b tb1 vss sg13_lv_nmos w=3u l=0.13u
+xnt2 tb1 hb tb2 vss sg13_lv_nmos w=3u l=0.13u
+xnt4 tb2 safe_b vss vss sg13_lv_nmos w=3u l=0.13u
+xpt3 trk tk_b vdd vdd sg13_lv_pmos w=4u l=0.13u          ; trk carries about 45 fF
 xnt3 trk tk_b vss vss sg13_lv_nmos w=2u l=0.13u
 
 * ramp: trk delayed by about the sampler's opening, so the sinks start on open switches
@@ -74,14 +98,35 @@ xnr4 ramp safe vss vss sg13_lv_nmos w=0.5u l=0.13u
 * set-up plus two gates
 xpd1 dd1 done vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xnd1 dd1 done vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpd2 dd4 dd1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xnd2 dd4 dd1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpd2 dd2 clk vdd vdd sg13_lv_pmos w=1u l=0.13u         ; dd4 = NOR2 (dd1, clk): a done can set the
+xpd3 dd4 dd1 dd2 vdd sg13_lv_pmos w=1u l=0.13u         ; capture clock only while the clock is low, so
+xnd2 dd4 dd1 vss vss sg13_lv_nmos w=0.3u l=0.13u       ; one left over from a conversion that the edge
+xnd3 dd4 clk vss vss sg13_lv_nmos w=0.3u l=0.13u       ; cut short cannot capture the next one
 
-* capture clock: NOR latch set by the delayed done, cleared by the next gated clock edge or safe
-xpq1 cq1 clk_s vdd vdd sg13_lv_pmos w=1u l=0.13u         ; NOR3 (clk_s, safe, cap_l)
+* capture clock: NOR latch set by the delayed done, cleared by a short pulse about 0.45 ns
+* after the next gated clock edge (or by safe), so it and the decision latches under it
+* hold past the TDC reset and the logic's clock tree
+xpu6 cu4 cu3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnu6 cu4 cu3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpu7 cu5 cu4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnu7 cu5 cu4 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpu8 cu6 cu5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnu8 cu6 cu5 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xcu2 cu4 vss cap_cmim w=2.3u l=2.3u
+xcu3 cu5 vss cap_cmim w=2.3u l=2.3u
+xpu9 cu7 cu6 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnu9 cu7 cu6 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xcu4 cu7 vss cap_cmim w=2.3u l=2.3u
+xpv1 cr_b cu6 vdd vdd sg13_lv_pmos w=0.5u l=0.13u        ; NAND2 (cu6, cu7)
+xpv2 cr_b cu7 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnv1 cr_b cu6 cv1 vss sg13_lv_nmos w=0.5u l=0.13u
+xnv2 cv1 cu7 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpv3 capr cr_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnv3 capr cr_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpq1 cq1 capr vdd vdd sg13_lv_pmos w=1u l=0.13u          ; NOR3 (capr, safe, cap_l)
 xpq2 cq2 safe cq1 vdd sg13_lv_pmos w=1u l=0.13u
 xpq3 capi cap_l cq2 vdd sg13_lv_pmos w=1u l=0.13u
-xnq1 capi clk_s vss vss sg13_lv_nmos w=0.5u l=0.13u
+xnq1 capi capr vss vss sg13_lv_nmos w=0.5u l=0.13u
 xnq2 capi safe vss vss sg13_lv_nmos w=0.5u l=0.13u
 xnq3 capi cap_l vss vss sg13_lv_nmos w=0.5u l=0.13u
 xpq4 cq4 dd4 vdd vdd sg13_lv_pmos w=1u l=0.13u           ; NOR2 (dd4, capi)
@@ -93,26 +138,11 @@ xnq6 cap_n capi vss vss sg13_lv_nmos w=0.5u l=0.13u
 xpq7 capclk cap_n vdd vdd sg13_lv_pmos w=2u l=0.13u
 xnq7 capclk cap_n vss vss sg13_lv_nmos w=1u l=0.13u
 
-* TDC reset: from 0.15 ns after the capture clock until the clock pin rises, or safe;
-* it ends on the pin itself so the TDC is armed well before the earliest next edge
-xpe1 ce1 capclk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xne1 ce1 capclk vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpe2 ce2 ce1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xne2 ce2 ce1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpe3 ce3 ce2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xne3 ce3 ce2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpe4 ce4 ce3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xne4 ce4 ce3 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpe5 rt_b capclk vdd vdd sg13_lv_pmos w=1u l=0.13u      ; NAND3 (capclk, ce4, ck_b)
-xpe6 rt_b ce4 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xpe6b rt_b ck_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xne5 rt_b ck_b re1 vss sg13_lv_nmos w=1.5u l=0.13u
-xne6 re1 capclk re2 vss sg13_lv_nmos w=1.5u l=0.13u
-xne6b re2 ce4 vss vss sg13_lv_nmos w=1.5u l=0.13u
-xpe7 rst_any rt_b vdd vdd sg13_lv_pmos w=1u l=0.13u     ; NAND2 (rt_b, safe_b) = TDC reset or safe
-xpe8 rst_any safe_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xne7 rst_any rt_b ra1 vss sg13_lv_nmos w=1u l=0.13u
-xne8 ra1 safe_b vss vss sg13_lv_nmos w=1u l=0.13u
+* TDC and edge-latch reset: the pulse, or safe
+xpe7 rst_any pul_b vdd vdd sg13_lv_pmos w=3u l=0.13u    ; NAND2 (pul_b, safe_b)
+xpe8 rst_any safe_b vdd vdd sg13_lv_pmos w=3u l=0.13u
+xne7 rst_any pul_b ra1 vss sg13_lv_nmos w=3u l=0.13u
+xne8 ra1 safe_b vss vss sg13_lv_nmos w=3u l=0.13u
 xpe9 rstb rst_any vdd vdd sg13_lv_pmos w=6u l=0.13u      ; rstb reaches every SDT cell and comparator
 xne9 rstb rst_any vss vss sg13_lv_nmos w=3u l=0.13u
 xpe10 re_b rst_any vdd vdd sg13_lv_pmos w=1u l=0.13u
