@@ -47,10 +47,10 @@ let q_centre[2] = 400e-12
 let q_x = 0
 let q_k = 0
 while q_k < 3
-  let q_lo = q_centre[q_k] - 60e-12
-  let q_hi = q_centre[q_k] + 60e-12
+  let q_lo = q_centre[q_k] - 40e-12
+  let q_hi = q_centre[q_k] + 40e-12
   let q_n = 0
-  while q_n < 9
+  while q_n < 7
     let q_mid = (q_lo + q_hi) / 2
     alterparam dt = $&q_mid
     reset

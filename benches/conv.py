@@ -11,7 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from converter import (CORE, bias_ic, DVDD, FIRST_CONVERSION, HEADER, LOGIC, PERIOD, STDCELLS, STEP, VCM, VDD,  # noqa: E402
                        VVP, WORK, clock, converter_deck, edge, head, read_codes, supplies, trims)
-from jontra_meas import records, spectrum, worst  # noqa: E402
+from jontra_meas import records, spectrum  # noqa: E402
+from jontra_meas.worst import largest  # noqa: E402
 from jontra_meas.ngspice import SimulationError, run, values  # noqa: E402
 
 FS = 1 / PERIOD
@@ -176,7 +177,9 @@ def vtc_span(trim, ctrim):
     start = FIRST_CONVERSION
     switch = edge(start + 3) - 2e-9
     release = edge(start - 1) + 2.6e-9
-    body = supplies() + trims(trim, ctrim) + clock() + f"""vip sp 0 pwl(0 {VCM + 0.15} {switch:.4e} {VCM + 0.15} {switch + 50e-12:.4e} {VCM - 0.15})
+    folder = WORK / "trim"
+    ic, ibias = bias_ic(trim, ctrim, folder)
+    body = supplies(ibias) + trims(trim, ctrim) + clock() + f"""vip sp 0 pwl(0 {VCM + 0.15} {switch:.4e} {VCM + 0.15} {switch + 50e-12:.4e} {VCM - 0.15})
 vin sn 0 pwl(0 {VCM - 0.15} {switch:.4e} {VCM - 0.15} {switch + 50e-12:.4e} {VCM + 0.15})
 rp sp vinp 100
 rn sn vinn 100
@@ -197,8 +200,7 @@ echo "span_ps = $&q_span"
 .endc
 .end
 """
-    folder = WORK / "trim"
-    body = body.replace("cload_therm therm2 0 3f\n", "cload_therm therm2 0 3f\n" + bias_ic(trim, ctrim, folder))
+    body = body.replace("cload_therm therm2 0 3f\n", "cload_therm therm2 0 3f\n" + ic)
     log = run(head(f"conv vtc span trim {trim}") + body, folder, f"span{trim}")
     return values(log, ["span_ps"], f"span{trim}")["span_ps"]
 
@@ -262,7 +264,7 @@ def logic_power(codes, captures):
     lines.append("xlogic clk rst_n pd capclk therm2 therm1 therm0 sar3 sar2 sar1 sar0 "
                  "code5 code4 code3 code2 code1 code0 valid pd_a rst_force dvdd 0 jontra_ctrl_syn")
     for node in ("code5", "code4", "code3", "code2", "code1", "code0", "valid", "pd_a", "rst_force"):
-        lines.append(f"xl{node} {node} l{node} dvdd 0 sg13g2_inv_1")
+        lines.append(f"xl{node} l{node} {node} dvdd 0 sg13g2_inv_1")
     body = "\n".join(lines) + f"""
 .control
 set num_threads=1
@@ -309,8 +311,8 @@ def main():
     ianalog = -np.mean([result[2]["ivdd_a"] for result in results])
     ibias = -np.mean([result[2]["iib_a"] for result in results])
     plogic = logic_power(codes, [capture for _, capture in timing])
-    done_latest, where = worst.largest([done for done, _ in timing])
-    capture_latest, _ = worst.largest([capture for _, capture in timing])
+    done_latest, where = largest([done for done, _ in timing])
+    capture_latest, _ = largest([capture for _, capture in timing])
 
     print("codes: " + " ".join(str(code) for code in codes))
     print(f"dc_plus = {plus[-1]}")

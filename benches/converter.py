@@ -10,11 +10,7 @@ ROOT = Path.cwd()
 PERIOD = 5e-9
 VCM = 0.85
 FIRST_EDGE = 1e-9                             # clk edges at FIRST_EDGE + k * PERIOD
-FIRST_CONVERSION = 10                         # reset release, two synchroniser edges, then conversions
-# The logic reset is held for the first 40 ns. The bias lines start from their operating
-# point on their capacitors, but ngspice starts the kit's transistor charges at zero under
-# uic, which pulls the ibias node to about 0.07 V; it recovers in power-down, with the
-# lines held, before pd_a releases them.
+FIRST_CONVERSION = 3                          # reset release, two synchroniser edges, then conversions
 STEP = os.environ.get("JONTRA_STEP", "10p")   # maximum time step, from the convergence check
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
@@ -47,11 +43,21 @@ def head(title, logic=False):
     return "\n".join(lines) + "\n"
 
 
-def supplies():
+def supplies(ibias_volts):
+    """Supplies and the bench current; ibias is held at its operating point for the first 2 ns.
+
+    The transients start with uic, and ngspice starts the kit's transistor charges at zero,
+    which pulls the ibias node to about 0.07 V at the first step; it would then take some
+    50 ns to recover, so a bench switch holds it for a moment instead.
+    """
     return f"""vdd vdd 0 pwl(0 0 0.5n {VDD})
 vdvdd dvdd 0 pwl(0 0 0.5n {DVDD})
 vib vddib 0 pwl(0 0 0.5n {VDD})
 iib vddib ibias 2u
+vibh ibh 0 {ibias_volts:.6f}
+vibc ibc 0 pwl(0 1 2n 1 2.05n 0)
+sibh ibias ibh ibc 0 ibias_hold
+.model ibias_hold sw vt=0.5 vh=0.1 ron=100 roff=1e12
 """
 
 
@@ -70,7 +76,7 @@ rclk clk_src clk 100
 CORE = ("xcore vinp vinn clk pd ibias trim3 trim2 trim1 trim0 ctrim2 ctrim1 ctrim0 pd_a rst_force clk_g capclk "
         "therm2 therm1 therm0 sar3 sar2 sar1 sar0 vdd 0 jontra_core\n")
 
-RELEASE = FIRST_EDGE + (FIRST_CONVERSION - 3) * PERIOD + 2.55e-9
+RELEASE = 3.55e-9
 RESET = f"""vrst rst_src 0 pwl(0 {DVDD} 0.5n {DVDD} 0.55n 0 {RELEASE - 50e-12:.4e} 0 {RELEASE:.4e} {DVDD})
 rrst rst_src rst_n 100
 """
@@ -107,7 +113,7 @@ xorf rst_force rst_force_b dvdd 0 sg13g2_buf_1
 
 def synthesised_logic(pd="0"):
     """jontra_ctrl as its synthesised netlist on the kit's cells, loaded by a kit inverter on each code pin."""
-    loads = "".join(f"xl{node} {node} l{node} dvdd 0 sg13g2_inv_1\n"
+    loads = "".join(f"xl{node} l{node} {node} dvdd 0 sg13g2_inv_1\n"
                     for node in ("code5", "code4", "code3", "code2", "code1", "code0", "valid"))
     return RESET + f"""vpd pd_src 0 {pd}
 rpd pd_src pd 100
@@ -153,14 +159,14 @@ print all
     missing = [line for line in LINES if f"xcore.{line}" not in found]
     if missing or "ibias" not in found:
         raise SimulationError(f"bias operating point: no value for {missing or ['ibias']}")
-    return ".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in sorted(found.items())) + "\n"
+    return ".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in sorted(found.items())) + "\n", found["ibias"]
 
 
 def converter_deck(name, inputs, trim, ctrim, periods, first, last, extra="", logic=None):
     """The whole converter with the RTL logic; supply currents averaged from first to last."""
     stop = edge(periods) + 3e-9
-    ic = bias_ic(trim, ctrim, WORK / name)
-    return head(f"conv {name}", logic=True) + supplies() + trims(trim, ctrim) + clock() + inputs + CORE + (logic or rtl_logic()) + ic + extra + f"""
+    ic, ibias = bias_ic(trim, ctrim, WORK / name)
+    return head(f"conv {name}", logic=True) + supplies(ibias) + trims(trim, ctrim) + clock() + inputs + CORE + (logic or rtl_logic()) + ic + extra + f"""
 .control
 set num_threads=1
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(valid) v(clk) v(xcore.done) v(capclk) i(vdd) i(vib)

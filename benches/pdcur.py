@@ -8,10 +8,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from converter import (bias_ic, CORE, LOGIC, STEP, VCM, VDD, WORK, clock, edge, head, supplies,  # noqa: E402
                        synthesised_logic, trims)
-from jontra_meas import worst  # noqa: E402
+from jontra_meas.worst import largest  # noqa: E402
 from jontra_meas.ngspice import SimulationError, run, values  # noqa: E402
 
-ENTRY_EDGE = 13                    # conversions run from edge 10
+ENTRY_EDGE = 6                     # conversions run from edge 3
 ENTRIES = {"ramp": 0.6e-9, "tdc": 2.5e-9, "tracking": 4.6e-9}
 SETTLE = 15e-9                     # leakage settles, the bias lines discharge
 WINDOW = 20e-9
@@ -26,8 +26,9 @@ rp sp vinp 100
 rn sn vinn 100
 """
     first, last = start + SETTLE, start + SETTLE + WINDOW
-    deck = (head(f"pdcur {label}", logic=True) + f'.include "{LOGIC}"\n' + supplies() + trims(7, 3) + clock() + inputs
-            + CORE + synthesised_logic(pd) + bias_ic(7, 3, WORK / label) + f"""
+    ic, ibias = bias_ic(7, 3, WORK / label)
+    deck = (head(f"pdcur {label}", logic=True) + f'.include "{LOGIC}"\n' + supplies(ibias) + trims(7, 3) + clock() + inputs
+            + CORE + synthesised_logic(pd) + ic + f"""
 .control
 set num_threads=1
 save i(vdd) i(vdvdd) i(vib)
@@ -49,8 +50,8 @@ def main():
         currents = dict(zip(ENTRIES, pool.map(enter, ENTRIES)))
     for label, current in currents.items():
         print(f"ipd_{label}_ua = {current:.3f}")
-    largest, _ = worst.largest(currents)
-    print(f"ipd_ua = {largest:.3f}")
+    highest, _ = largest(currents)
+    print(f"ipd_ua = {highest:.3f}")
     return 0
 
 

@@ -42,10 +42,10 @@ let q_centre[2] = 350e-12
 let q_centre[3] = 375e-12
 let q_k = 0
 while q_k < 4
-  let q_lo = q_centre[q_k] - 40e-12
-  let q_hi = q_centre[q_k] + 40e-12
+  let q_lo = q_centre[q_k] - 30e-12
+  let q_hi = q_centre[q_k] + 30e-12
   let q_n = 0
-  while q_n < 8
+  while q_n < 7
     let q_mid = (q_lo + q_hi) / 2
     alterparam r = $&q_mid
     reset

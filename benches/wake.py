@@ -8,12 +8,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from converter import (bias_ic, CORE, PERIOD, STEP, VCM, WORK, clock, edge, head, read_code_stream, rtl_logic,  # noqa: E402
                        supplies, trims)
-from jontra_meas import worst  # noqa: E402
+from jontra_meas.worst import largest  # noqa: E402
 from jontra_meas.ngspice import SimulationError, run  # noqa: E402
 
 VIN = 0.19                       # differential, code 47 ideal, away from a bin edge
 PHASES = (0.3e-9, 2.6e-9)        # release just after an edge and late in the period
-RELEASE_EDGE = 10               # the bias settles in power-down first (see converter.py)
+RELEASE_EDGE = 4
 PERIODS_AFTER = 12
 TRIM, CTRIM = 7, 3
 
@@ -29,8 +29,9 @@ rp sp vinp 100
 rn sn vinn 100
 """
     folder = WORK / name
-    deck = (head(f"wake {name}", logic=True) + supplies() + trims(TRIM, CTRIM) + clock() + inputs + CORE + rtl_logic(pd)
-            + bias_ic(TRIM, CTRIM, folder) + f"""
+    ic, ibias = bias_ic(TRIM, CTRIM, folder)
+    deck = (head(f"wake {name}", logic=True) + supplies(ibias) + trims(TRIM, CTRIM) + clock() + inputs + CORE + rtl_logic(pd)
+            + ic + f"""
 .control
 set num_threads=1
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(valid)
@@ -63,7 +64,7 @@ def main():
     for phase, (wake, settled, stream) in zip(PHASES, results):
         print(f"wake_phase{int(round(phase * 1e12))}ps_ns = {wake:.2f}")
         print(f"settled_code_phase{int(round(phase * 1e12))}ps = {settled}")
-    latest, _ = worst.largest([wake for wake, _, _ in results])
+    latest, _ = largest([wake for wake, _, _ in results])
     print(f"wake_ns = {latest:.2f}")
     return 0
 

@@ -16,4 +16,78 @@ has not been made says so. Figures come from the schematic unless they say other
      - Failing case
      - Fix in the design
      - Run and result now
-__ROWS__
+   * - R1
+     - fatal
+     - A residue of 290 ps at ss: the 100 ps decision and its leg drive take about 130 ps while the next middle node has already been falling for 90 ps, so the later steps come out near 55% of nominal.
+     - Each inter-stage window is an unskewed SDT cell (bias part) and four inverters (gate part). The last stage needs no window: it runs both ways at once from the third stage's edges and the third decision picks the answer.
+     - sarsteps at tt (schematic): 199.8, 97.8, 48.8 and 24.7 ps for the 200, 100, 50 and 25 ps steps, before the last trim of the 100 and 50 ps legs. Not run at ss and ff yet.
+   * - R2
+     - serious
+     - done rose with the fourth decision, so sar[0] led the capture clock by one gate against the flip-flop's set-up, and the LSB was lost.
+     - The capture clock is done through two gates, a latch and two buffers (0.33 ns at tt); therm and sar are latched under it in the sequencer and held until 0.9 ns after the next clock edge. The flow's declaration of the capture clock waits for the flow.
+     - Sequencer bench at tt: the capture clock rises 0.33 ns after done and falls about 1.0 ns after the next clock edge. conv at ss with DC inputs on codes 16 bin + 1 and + 15: not run. Flow slack: the flow is not built.
+   * - R3
+     - fatal
+     - A 2% coarse-to-fine ratio error gives -0.3 LSB of DNL at each bin boundary, which the gain trim cannot move.
+     - A 3-bit coarse trim (ctrim) scales the coarse line's leg current in 1% steps; conv's trim search sets it from the three measured coarse steps and the measured SAR LSB.
+     - conv's trim search at tt chose ctrim 2 from coarse steps of 401, 409 and 401 ps at ctrim 3 (coarsesteps, tt). The model run is not built.
+   * - R4
+     - fatal
+     - Power-down at ff and 100 C with the clock running: synchroniser flip-flops toggling, detectors conducting at the common mode, none of it seen with RTL logic.
+     - The clock stops at one gate on the pin, driven by the raw pd; detectors are powered only while their ramp runs; the vtc sinks are switched off and every bias line is cut from its diode in the safe state; pdcur runs the synthesised jontra_ctrl on the kit's cells.
+     - pdcur at ff: the first run read 931 uA, all of it in the bench's load inverters on the logic outputs, which were wired output to output; the bench is corrected and has not been run again.
+   * - R5
+     - serious
+     - pd_a after a clock edge cut the sinks before the later edge, the hold latch never cleared and Cs floated near the input.
+     - pd_a and rst_force force one safe state: switches open, ramp nodes clamped, edge latches and TDC in reset, clock gate closed. The hold latch is set only by the reset pulse of an enabled edge, so it cannot be left set by the safe state.
+     - wake at tt before the last changes: 29.7 and 32.4 ns for releases 0.3 and 2.6 ns after an edge, settling on code 47 for 0.19 V (ideal 47). pdcur's three entry points: see R4. The logic bench's missing-done cases pass (tests/logic, 6 forced resets).
+   * - R6
+     - serious
+     - With dt = tN - tP an input of +0.31 V gave code 7 instead of 56.
+     - dt = tP - tN, taps n, n+400 against p, p+400, p+800, code = 16 bin + fine.
+     - conv's DC check of +0.3 V and -0.3 V is in the bench; it was not reached in a complete run yet (see the TDC latency note).
+   * - R7
+     - serious
+     - A 25 ps time-constant budget for the sampler at ss needs about 500 um of PMOS and 200 fF on the ramp node.
+     - The sampler is budgeted by distortion: 16 um PMOS and 2 um NMOS onto 100 fF, HD3 of dt at or below -50 dBc for a 97 MHz tone.
+     - vtc_hd3 (sampler, vtc and bias): HD3 of -50.8 dBc at tt, -37.5 at ss and -62.2 at ff, before the sink switch of the safe state was added. ss misses.
+   * - R8
+     - minor
+     - At ff with trim 15 the first edge can come 30 ps after the ramp starts.
+     - The detector trips near 0.65 V, so the first edge comes at least 150 ps after the ramp starts.
+     - vtc_first_edge, trim 15: 378, 415 and 422 ps after the ramp starts at tt, ss and ff (limit 150).
+   * - R9
+     - minor
+     - Windows sized for a 1 ps decision leave smaller inputs to decide late.
+     - Windows and D are sized on the comparator's decision time for a 0.15 ps input.
+     - flash_timing at tt: the middle flash comparator decides in 170, 249, 292 and 294 ps for inputs of 10, 1, 0.15 and 0.01 ps from its threshold. Not run at ss.
+   * - R10
+     - serious
+     - D and the windows built from gate chains sized at ss give about 250 ps at ff where 600 ps is needed.
+     - D and every window are a bias-set SDT cell plus gates. D is now per bin: only the bin 2 pair waits for a comparator whose inputs come 400 ps after its tap, so only it carries the long D (a 400 ps step, a plain cell and six inverters); the other pairs have three plain cells and two inverters.
+     - flash_timing at tt, with the six-gate long D: the select leads its tap by 31 ps for bin 2 and 39 ps for bin 1; the bin 3 and bin 0 cases gave no measurement (the bench's select did not rise, not yet understood). The long D now has two gates, not rerun. conv at tt: done 4.05 to 4.99 ns after the edge, too late (tdc_latency note).
+   * - R11
+     - serious
+     - conv's power from a run with RTL logic leaves out the logic's 0.1 mW.
+     - conv runs the synthesised jontra_ctrl on the kit's cells with the record's own clock and code activity and adds its dvdd power.
+     - conv prints power_analog_mw and power_logic_mw apart; not reached in a complete run yet.
+   * - R12
+     - minor
+     - Nothing checked that a 10 ps time step resolves 1 ps.
+     - One segment at 10 ps and at 2 ps, compared.
+     - benches/step_check.py compares one segment at 10 ps and 2 ps; not run yet.
+   * - S1
+     - serious
+     - (second review, case 1) The TDC reset cleared therm and sar before the routed flip-flops, behind their clock tree, were clocked; the capture clock pulse was 0.15 ns.
+     - The TDC reset is now a 0.3 ns pulse at each clock edge, and therm, sar and the capture clock are held in the sequencer until about 0.9 ns after that edge. The flow's constraints on their arrival and pulse width wait for the flow.
+     - Sequencer bench at tt: TDC reset 0.34 to 0.64 ns after the edge, capture clock and the latched therm and sar held until about 1.0 ns after it. The flow's constraints: not built.
+   * - S2
+     - serious
+     - (second review, case 2) After a forced reset either a false valid code or an endless forced reset.
+     - The hold latch is set only by the reset pulse of a clock edge that the gate lets through, the clock gate blocks the edge that ends the forced reset, and jontra_ctrl masks the no-done check in the tracking period after it. A done left over from a conversion that the next edge cut short cannot set the capture clock, because the capture clock is set only while the clock is low.
+     - Logic bench (Icarus): forced resets recover with one tracking period, 0 failures. A transistor bench with a forced reset: not run.
+   * - S3
+     - serious
+     - (second review, case 3) The coarse mismatch row omitted the five delays D, which are part of every coarse step.
+     - coarsesteps measures each step from p and n to e and l, as the jump of the residue at the flash threshold, with every device of coarse and residue_sel drawing its own mismatch.
+     - coarsesteps at tt, nominal: 401.3, 409.4 and 401.0 ps from p and n to e and l, residue within 4 ps of zero at each threshold. The mismatch run and the model are pending.

@@ -4,40 +4,38 @@
 * Each pair has its own delay, long enough for the slowest decision that selects it. Only
 * bin 2 must wait for a comparator whose inputs come 400 ps after its tap (n against
 * n+400 and p), so only its pair carries the long D: a 400 ps step of the coarse cell,
-* which tracks the coarse step, then a plain cell and gates. The other pairs' selects are
+* which tracks the coarse step, then a plain cell and two gates. The other pairs' selects are
 * decided about when their own taps arrive, and three plain cells and gates cover them.
 .subckt residue_sel tn0 tn4 tp0 tp4 tp8 c2a c2b c1a c1b c0a c0b rstb vbn e l vdd vss
+
+* local reset
+xprs rst rstb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnrs rst rstb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * long D, bin 2 pair
 xln0 tn0 la0 vss rstb vbn vdd vss sdt_cell nb=0.732 ns=0.5 ll=1.5
 xmn0 la0 lb0 vss rstb vbn vdd vss sdt_cell nb=4 ns=0.5 ll=1.5
 xlp0 tp0 lc0 vss rstb vbn vdd vss sdt_cell nb=0.732 ns=0.5 ll=1.5
 xmp0 lc0 ld0 vss rstb vbn vdd vss sdt_cell nb=4 ns=0.5 ll=1.5
-xpg1a lw1 lb0 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xng1a lw1 lb0 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpg1b lw2 lw1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xng1b lw2 lw1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpg1c lw3 lw2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xng1c lw3 lw2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpg1d lw4 lw3 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xng1d lw4 lw3 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpg1 lb0b lw4 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xng1 lb0b lw4 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpg2 dn0l lb0b vdd vdd sg13_lv_pmos w=2u l=0.13u
-xng2 dn0l lb0b vss vss sg13_lv_nmos w=1u l=0.13u
-xpg3a lx1 ld0 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xng3a lx1 ld0 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpg3b lx2 lx1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xng3b lx2 lx1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpg3c lx3 lx2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xng3c lx3 lx2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpg3d lx4 lx3 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xng3d lx4 lx3 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpg3 ld0b lx4 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xng3 ld0b lx4 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpg4 dp0l ld0b vdd vdd sg13_lv_pmos w=2u l=0.13u
-xng4 dp0l ld0b vss vss sg13_lv_nmos w=1u l=0.13u
 
+* its two gates clear in parallel with the cells, so the pair is flushed within the reset
+xpre0a lb0b lb0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpre0b lb0b rstb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnre0a lb0b lb0 re0m vss sg13_lv_nmos w=1u l=0.13u
+xnre0b re0m rstb vss vss sg13_lv_nmos w=1u l=0.13u
+xpre1a re1m rst vdd vdd sg13_lv_pmos w=4u l=0.13u
+xpre1b dn0l lb0b re1m vdd sg13_lv_pmos w=4u l=0.13u
+xnre1a dn0l lb0b vss vss sg13_lv_nmos w=1u l=0.13u
+xnre1b dn0l rst vss vss sg13_lv_nmos w=1u l=0.13u
+* its two gates clear in parallel with the cells, so the pair is flushed within the reset
+xprf0a ld0b ld0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xprf0b ld0b rstb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnrf0a ld0b ld0 rf0m vss sg13_lv_nmos w=1u l=0.13u
+xnrf0b rf0m rstb vss vss sg13_lv_nmos w=1u l=0.13u
+xprf1a rf1m rst vdd vdd sg13_lv_pmos w=4u l=0.13u
+xprf1b dp0l ld0b rf1m vdd sg13_lv_pmos w=4u l=0.13u
+xnrf1a dp0l ld0b vss vss sg13_lv_nmos w=1u l=0.13u
+xnrf1b dp0l rst vss vss sg13_lv_nmos w=1u l=0.13u
 * short D, the other pairs
 xsn0 tn0 sa0x vss rstb vbn vdd vss sdt_cell nb=4 ns=0.5 ll=1.5
 xsn0b sa0x sa0y vss rstb vbn vdd vss sdt_cell nb=4 ns=0.5 ll=1.5
@@ -179,10 +177,14 @@ xny5b my5 vss vss vss sg13_lv_nmos w=1.5u l=0.13u
 * output drivers into the SAR core
 xpeo1 eb eo vdd vdd sg13_lv_pmos w=1u l=0.13u
 xneo1 eb eo vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpeo2 e eb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xpeo2 em rst vdd vdd sg13_lv_pmos w=4u l=0.13u          ; e = NOR2 (eb, rst): held low through the reset
+xpeo3 e eb em vdd sg13_lv_pmos w=4u l=0.13u
 xneo2 e eb vss vss sg13_lv_nmos w=1u l=0.13u
+xneo3 e rst vss vss sg13_lv_nmos w=1u l=0.13u
 xplo1 lb lo vdd vdd sg13_lv_pmos w=1u l=0.13u
 xnlo1 lb lo vss vss sg13_lv_nmos w=0.5u l=0.13u
-xplo2 l lb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xplo2 lm rst vdd vdd sg13_lv_pmos w=4u l=0.13u          ; l = NOR2 (lb, rst)
+xplo3 l lb lm vdd sg13_lv_pmos w=4u l=0.13u
 xnlo2 l lb vss vss sg13_lv_nmos w=1u l=0.13u
+xnlo3 l rst vss vss sg13_lv_nmos w=1u l=0.13u
 .ends

@@ -6,31 +6,51 @@
 * unskewed, so both sides of a stage load alike and steps are pure current ratios
 .subckt sar_core e l rstb arm1 arm2 arm3 arm4 vbn sar3 sar2 sar1 sar0 done vdd vss
 
+* local reset, for the window gates that must clear in parallel with the cells
+xprs rst rstb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnrs rst rstb vss vss sg13_lv_nmos w=1u l=0.13u
+
 * stage 1: e late by a fixed 200 ps
 xe1   e   e1  vss  rstb vbn vdd vss sdt_cell nb=0.731 ns=1.769   ; skew leg held out
 xl1   l   l1  vdd  rstb vbn vdd vss sdt_cell nb=0.731 ns=1.769   ; skew leg held in
 xc1   e1  l1  arm1 d1e d1l vdd vss tcomp
 
 * window 1: bias part and gate part, so decision 1 and its leg drive settle before the
-* earlier edge reaches the next skewed node
+* earlier edge reaches the next skewed node; the gates clear with the reset
 xwe1  e1  w1e vss  rstb vbn vdd vss sdt_cell nb=2.5 ns=0.5
+xpq1e1a g1e w1e vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpq1e1b g1e rstb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnq1e1a g1e w1e q1e1m vss sg13_lv_nmos w=1u l=0.13u
+xnq1e1b q1e1m rstb vss vss sg13_lv_nmos w=1u l=0.13u
+xpq1e2a q1e2m rst vdd vdd sg13_lv_pmos w=2u l=0.13u
+xpq1e2b h1e g1e q1e2m vdd sg13_lv_pmos w=2u l=0.13u
+xnq1e2a h1e g1e vss vss sg13_lv_nmos w=0.5u l=0.13u
+xnq1e2b h1e rst vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpq1e3a j1e h1e vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpq1e3b j1e rstb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnq1e3a j1e h1e q1e3m vss sg13_lv_nmos w=1u l=0.13u
+xnq1e3b q1e3m rstb vss vss sg13_lv_nmos w=1u l=0.13u
+xpq1e4a q1e4m rst vdd vdd sg13_lv_pmos w=4u l=0.13u
+xpq1e4b i1e j1e q1e4m vdd sg13_lv_pmos w=4u l=0.13u
+xnq1e4a i1e j1e vss vss sg13_lv_nmos w=1u l=0.13u
+xnq1e4b i1e rst vss vss sg13_lv_nmos w=1u l=0.13u
 xwl1  l1  w1l vss  rstb vbn vdd vss sdt_cell nb=2.5 ns=0.5
-xpwe1 g1e w1e vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnwe1 g1e w1e vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpwe2 h1e g1e vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnwe2 h1e g1e vss vss sg13_lv_nmos w=0.5u l=0.13u
-xqwe2 j1e h1e vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmwe2 j1e h1e vss vss sg13_lv_nmos w=0.5u l=0.13u
-xrwe2 i1e j1e vdd vdd sg13_lv_pmos w=2u l=0.13u
-xswe2 i1e j1e vss vss sg13_lv_nmos w=1u l=0.13u
-xpwl1 g1l w1l vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnwl1 g1l w1l vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpwl2 h1l g1l vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnwl2 h1l g1l vss vss sg13_lv_nmos w=0.5u l=0.13u
-xqwl2 j1l h1l vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmwl2 j1l h1l vss vss sg13_lv_nmos w=0.5u l=0.13u
-xrwl2 i1l j1l vdd vdd sg13_lv_pmos w=2u l=0.13u
-xswl2 i1l j1l vss vss sg13_lv_nmos w=1u l=0.13u
+xpq1l1a g1l w1l vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpq1l1b g1l rstb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnq1l1a g1l w1l q1l1m vss sg13_lv_nmos w=1u l=0.13u
+xnq1l1b q1l1m rstb vss vss sg13_lv_nmos w=1u l=0.13u
+xpq1l2a q1l2m rst vdd vdd sg13_lv_pmos w=2u l=0.13u
+xpq1l2b h1l g1l q1l2m vdd sg13_lv_pmos w=2u l=0.13u
+xnq1l2a h1l g1l vss vss sg13_lv_nmos w=0.5u l=0.13u
+xnq1l2b h1l rst vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpq1l3a j1l h1l vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpq1l3b j1l rstb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnq1l3a j1l h1l q1l3m vss sg13_lv_nmos w=1u l=0.13u
+xnq1l3b q1l3m rstb vss vss sg13_lv_nmos w=1u l=0.13u
+xpq1l4a q1l4m rst vdd vdd sg13_lv_pmos w=4u l=0.13u
+xpq1l4b i1l j1l q1l4m vdd sg13_lv_pmos w=4u l=0.13u
+xnq1l4a i1l j1l vss vss sg13_lv_nmos w=1u l=0.13u
+xnq1l4b i1l rst vss vss sg13_lv_nmos w=1u l=0.13u
 * leg drive: e leads, so the e side of stage 2 loses its skew leg
 xps1e s2e d1e vdd vdd sg13_lv_pmos w=1u l=0.13u
 xns1e s2e d1e vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -38,37 +58,53 @@ xps1l s2l d1l vdd vdd sg13_lv_pmos w=1u l=0.13u
 xns1l s2l d1l vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * stage 2: 100 ps
-xe2   i1e e2  s2e  rstb vbn vdd vss sdt_cell nb=1.119 ns=1.381
-xl2   i1l l2  s2l  rstb vbn vdd vss sdt_cell nb=1.119 ns=1.381
+xe2   i1e e2  s2e  rstb vbn vdd vss sdt_cell nb=1.106 ns=1.394
+xl2   i1l l2  s2l  rstb vbn vdd vss sdt_cell nb=1.106 ns=1.394
 xc2   e2  l2  arm2 d2e d2l vdd vss tcomp
 
 * window 2
 xwe2  e2  w2e vss  rstb vbn vdd vss sdt_cell nb=2.5 ns=0.5
+xpq2e1a g2e w2e vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpq2e1b g2e rstb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnq2e1a g2e w2e q2e1m vss sg13_lv_nmos w=1u l=0.13u
+xnq2e1b q2e1m rstb vss vss sg13_lv_nmos w=1u l=0.13u
+xpq2e2a q2e2m rst vdd vdd sg13_lv_pmos w=2u l=0.13u
+xpq2e2b h2e g2e q2e2m vdd sg13_lv_pmos w=2u l=0.13u
+xnq2e2a h2e g2e vss vss sg13_lv_nmos w=0.5u l=0.13u
+xnq2e2b h2e rst vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpq2e3a j2e h2e vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpq2e3b j2e rstb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnq2e3a j2e h2e q2e3m vss sg13_lv_nmos w=1u l=0.13u
+xnq2e3b q2e3m rstb vss vss sg13_lv_nmos w=1u l=0.13u
+xpq2e4a q2e4m rst vdd vdd sg13_lv_pmos w=4u l=0.13u
+xpq2e4b i2e j2e q2e4m vdd sg13_lv_pmos w=4u l=0.13u
+xnq2e4a i2e j2e vss vss sg13_lv_nmos w=1u l=0.13u
+xnq2e4b i2e rst vss vss sg13_lv_nmos w=1u l=0.13u
 xwl2  l2  w2l vss  rstb vbn vdd vss sdt_cell nb=2.5 ns=0.5
-xpwe3 g2e w2e vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnwe3 g2e w2e vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpwe4 h2e g2e vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnwe4 h2e g2e vss vss sg13_lv_nmos w=0.5u l=0.13u
-xqwe4 j2e h2e vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmwe4 j2e h2e vss vss sg13_lv_nmos w=0.5u l=0.13u
-xrwe4 i2e j2e vdd vdd sg13_lv_pmos w=2u l=0.13u
-xswe4 i2e j2e vss vss sg13_lv_nmos w=1u l=0.13u
-xpwl3 g2l w2l vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnwl3 g2l w2l vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpwl4 h2l g2l vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnwl4 h2l g2l vss vss sg13_lv_nmos w=0.5u l=0.13u
-xqwl4 j2l h2l vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmwl4 j2l h2l vss vss sg13_lv_nmos w=0.5u l=0.13u
-xrwl4 i2l j2l vdd vdd sg13_lv_pmos w=2u l=0.13u
-xswl4 i2l j2l vss vss sg13_lv_nmos w=1u l=0.13u
+xpq2l1a g2l w2l vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpq2l1b g2l rstb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnq2l1a g2l w2l q2l1m vss sg13_lv_nmos w=1u l=0.13u
+xnq2l1b q2l1m rstb vss vss sg13_lv_nmos w=1u l=0.13u
+xpq2l2a q2l2m rst vdd vdd sg13_lv_pmos w=2u l=0.13u
+xpq2l2b h2l g2l q2l2m vdd sg13_lv_pmos w=2u l=0.13u
+xnq2l2a h2l g2l vss vss sg13_lv_nmos w=0.5u l=0.13u
+xnq2l2b h2l rst vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpq2l3a j2l h2l vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpq2l3b j2l rstb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnq2l3a j2l h2l q2l3m vss sg13_lv_nmos w=1u l=0.13u
+xnq2l3b q2l3m rstb vss vss sg13_lv_nmos w=1u l=0.13u
+xpq2l4a q2l4m rst vdd vdd sg13_lv_pmos w=4u l=0.13u
+xpq2l4b i2l j2l q2l4m vdd sg13_lv_pmos w=4u l=0.13u
+xnq2l4a i2l j2l vss vss sg13_lv_nmos w=1u l=0.13u
+xnq2l4b i2l rst vss vss sg13_lv_nmos w=1u l=0.13u
 xps2e s3e d2e vdd vdd sg13_lv_pmos w=1u l=0.13u
 xns2e s3e d2e vss vss sg13_lv_nmos w=0.5u l=0.13u
 xps2l s3l d2l vdd vdd sg13_lv_pmos w=1u l=0.13u
 xns2l s3l d2l vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * stage 3: 50 ps
-xe3   i2e e3  s3e  rstb vbn vdd vss sdt_cell nb=1.556 ns=0.944
-xl3   i2l l3  s3l  rstb vbn vdd vss sdt_cell nb=1.556 ns=0.944
+xe3   i2e e3  s3e  rstb vbn vdd vss sdt_cell nb=1.542 ns=0.958
+xl3   i2l l3  s3l  rstb vbn vdd vss sdt_cell nb=1.542 ns=0.958
 xc3   e3  l3  arm3 d3e d3l vdd vss tcomp
 
 * stage 4: 25 ps, both ways at once from the stage 3 edges; pair a has e late (decision 3

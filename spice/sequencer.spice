@@ -4,7 +4,7 @@
 * the decision latches under it hold therm and sar until 0.5 ns after the next edge, well
 * past the TDC reset and the logic's clock tree.
 .subckt sequencer clk pd pd_a rst_force p n done t2 t1 t0 s3 s2 s1 s0
-+ clk_g trk ramp rst_e clamp rstb capclk therm2 therm1 therm0 sar3 sar2 sar1 sar0 vdd vss
++ clk_g trk ramp rst_e clamp rstb_c rstb capclk therm2 therm1 therm0 sar3 sar2 sar1 sar0 vdd vss
 
 * clock stop on the pin, one gate driven by the raw pd
 xpc1 ck_b clk  vdd vdd sg13_lv_pmos w=2u l=0.13u
@@ -138,20 +138,24 @@ xnq6 cap_n capi vss vss sg13_lv_nmos w=0.5u l=0.13u
 xpq7 capclk cap_n vdd vdd sg13_lv_pmos w=2u l=0.13u
 xnq7 capclk cap_n vss vss sg13_lv_nmos w=1u l=0.13u
 
-* TDC and edge-latch reset: the pulse, or safe
+* TDC and edge-latch reset: the pulse, or safe; every path of the TDC clears in parallel
 xpe7 rst_any pul_b vdd vdd sg13_lv_pmos w=3u l=0.13u    ; NAND2 (pul_b, safe_b)
 xpe8 rst_any safe_b vdd vdd sg13_lv_pmos w=3u l=0.13u
 xne7 rst_any pul_b ra1 vss sg13_lv_nmos w=3u l=0.13u
 xne8 ra1 safe_b vss vss sg13_lv_nmos w=3u l=0.13u
-xpe9 rstb rst_any vdd vdd sg13_lv_pmos w=6u l=0.13u      ; rstb reaches every SDT cell and comparator
-xne9 rstb rst_any vss vss sg13_lv_nmos w=3u l=0.13u
+xpe9 rstb_c rst_any vdd vdd sg13_lv_pmos w=3u l=0.13u    ; the coarse line
+xne9 rstb_c rst_any vss vss sg13_lv_nmos w=1.5u l=0.13u
+xpf9 rstb rst_any vdd vdd sg13_lv_pmos w=1.5u l=0.13u    ; the delays, the mux and the SAR core; a weak
+*                                                          pull-up lets the cells go about 50 ps after
+*                                                          the paths behind them have cleared
+xnf9 rstb rst_any vss vss sg13_lv_nmos w=3u l=0.13u
+cwrs rstb vss 20f                                        ; wire estimate, rstb across the TDC
 xpe10 re_b rst_any vdd vdd sg13_lv_pmos w=1u l=0.13u
 xne10 re_b rst_any vss vss sg13_lv_nmos w=0.5u l=0.13u
 xpe11 rst_e re_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 xne11 rst_e re_b vss vss sg13_lv_nmos w=1u l=0.13u
 xpe12 clamp safe_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u   ; clamp = safe
 xne12 clamp safe_b vss vss sg13_lv_nmos w=0.3u l=0.13u
-cwrs rstb vss 20f                                         ; wire estimate, rstb across the TDC
 
 * decision latches: transparent while capclk is low, hold under it
 xpk1 cap_b capclk vdd vdd sg13_lv_pmos w=1u l=0.13u

@@ -20,7 +20,30 @@ Jontra is a 6-bit, 200 MS/s two-step time-domain ADC in IHP SG13G2, built from 1
 
 ## Results
 
-__RESULTS__
+Every figure comes from the schematic (no block is drawn yet) and from hand runs of the benches named, at tt unless it says otherwise; `signoff run signoff/jontra.toml` remakes them all, and `signoff/pending` lists what is not met.
+
+| Row of the specification | Limit | Figure now | Run |
+|---|---|---|---|
+| SNDR at typical | at least 33 dB | not measured: some conversions of the sine end after the next clock edge | conv, tt |
+| SNDR at every corner | at least 31 dB | not measured | conv |
+| Power at typical | at most 1 mW | not measured in a complete run | conv, tt |
+| Wake-up | at most 50 ns | 29.7 and 32.4 ns at two clock phases, before the last changes | wake, tt |
+| Power-down current at ff | at most 10 uA | first run spoilt by a bench fault, since mended | pdcur, ff |
+| SDT step mismatch, extracted | sigma at most 3 ps | core not drawn | sarsteps |
+| Coarse step mismatch | sigma at most 3 ps | not run with mismatch yet | coarsesteps |
+| DNL, INL from the model | 0.5, 0.75 LSB | model not built | model |
+
+| Block figure | Value | Run |
+|---|---|---|
+| SAR steps, nominal | 199.8, 97.8, 48.8, 24.7 ps (200, 100, 50, 25) | sarsteps, tt |
+| Coarse steps, nominal, p and n to e and l | 401.3, 409.4, 401.0 ps at ctrim 3 | coarsesteps, tt |
+| Flash decision, 10 / 1 / 0.15 ps input | 170, 249, 292 ps | flash_timing, tt |
+| HD3 of dt, 97 MHz full scale | -50.8 dBc tt, -37.5 ss, -62.2 ff | vtc_hd3 |
+| First edge after the ramp starts, trim 15 | 378 ps tt, 415 ss, 422 ff (at least 150) | vtc_first_edge |
+| Trim search at tt | trim 7, ctrim 2, SAR LSB 24.98 ps | conv, tt |
+| done after the clock edge, sine | 4.05 to 4.99 ns (plan 3.8 ns) | conv, tt |
+
+The converter converts on transistors at tt, but its TDC is too slow for the period, and that, not the accuracy of its steps, is what holds the SNDR row open (doc/notes/tdc_latency.md). The design review with the run behind each finding is in `doc/design_review.rst`.
 
 ## Setting up and running
 
