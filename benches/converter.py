@@ -10,7 +10,8 @@ ROOT = Path.cwd()
 PERIOD = 5e-9
 VCM = 0.85
 FIRST_EDGE = 1e-9                             # clk edges at FIRST_EDGE + k * PERIOD
-FIRST_CONVERSION = 3                          # reset release, two synchroniser edges, then conversions
+FIRST_CONVERSION = 5                          # reset release, two synchroniser edges, two periods of
+                                              # running while the bias branches settle, then conversions
 STEP = os.environ.get("JONTRA_STEP", "10p")   # maximum time step, from the convergence check
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
