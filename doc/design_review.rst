@@ -35,12 +35,12 @@ has not been made says so. Figures come from the schematic unless they say other
      - fatal
      - Power-down at ff and 100 C with the clock running: synchroniser flip-flops toggling, detectors conducting at the common mode, none of it seen with RTL logic.
      - The clock stops at one gate on the pin, driven by the raw pd; detectors are powered only while their ramp runs; the vtc sinks are switched off and every bias line is cut from its diode in the safe state; pdcur runs the synthesised jontra_ctrl on the kit's cells.
-     - pdcur at ff: the first run read 931 uA, all of it in the bench's load inverters on the logic outputs, which were wired output to output; the bench is corrected and has not been run again.
+     - pdcur at ff with the synthesised jontra_ctrl: 7.97 uA entered mid-ramp, 7.85 uA mid-TDC and 7.91 uA while tracking, clock running (limit 10 uA). A first run read 931 uA from the bench's load inverters, wired output to output, since mended.
    * - R5
      - serious
      - pd_a after a clock edge cut the sinks before the later edge, the hold latch never cleared and Cs floated near the input.
      - pd_a and rst_force force one safe state: switches open, ramp nodes clamped, edge latches and TDC in reset, clock gate closed. The hold latch is set only by the reset pulse of an enabled edge, so it cannot be left set by the safe state.
-     - wake at tt before the last changes: 29.7 and 32.4 ns for releases 0.3 and 2.6 ns after an edge, settling on code 47 for 0.19 V (ideal 47). pdcur's three entry points: see R4. The logic bench's missing-done cases pass (tests/logic, 6 forced resets).
+     - wake at tt before the last changes: 29.7 and 32.4 ns for releases 0.3 and 2.6 ns after an edge, settling on code 47 for 0.19 V (ideal 47). pdcur's three entry points: see R4. wake at ss gave no valid code after release (the TDC is too slow there). The logic bench's missing-done cases pass (tests/logic, 6 forced resets).
    * - R6
      - serious
      - With dt = tN - tP an input of +0.31 V gave code 7 instead of 56.

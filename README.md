@@ -28,7 +28,7 @@ Every figure comes from the schematic (no block is drawn yet) and from hand runs
 | SNDR at every corner | at least 31 dB | not measured | conv |
 | Power at typical | at most 1 mW | not measured in a complete run | conv, tt |
 | Wake-up | at most 50 ns | 29.7 and 32.4 ns at two clock phases, before the last changes | wake, tt |
-| Power-down current at ff | at most 10 uA | first run spoilt by a bench fault, since mended | pdcur, ff |
+| Power-down current at ff | at most 10 uA | 7.97 uA (entered mid-ramp; 7.85 mid-TDC, 7.91 tracking) | pdcur, ff, in the closing CI run |
 | SDT step mismatch, extracted | sigma at most 3 ps | core not drawn | sarsteps |
 | Coarse step mismatch | sigma at most 3 ps | not run with mismatch yet | coarsesteps |
 | DNL, INL from the model | 0.5, 0.75 LSB | model not built | model |
