@@ -2,10 +2,18 @@ Coarse steps: residue jump at each flash threshold, from p and n to e and l
 * dt = tp - tn; each comparator threshold is found by bisection on dt, then the residue
 * l - e is timed 2 ps either side of it; a step is the jump, so D and the mux are included
 vdd vdd 0 {vdd}
-* the coarse line as the bias block makes it at ctrim 3: 22 uA into a 1 um diode and 2 pF
-ibc 0 vbc 22u
-xdc vbc vbc 0 0 sg13_lv_nmos w=1u l=0.5u
-cdc vbc 0 2p
+* the converter's own bias block, trims at mid code
+vib vddib 0 {vdd}
+iib vddib ibias 2u
+vpd pd_a 0 0
+vt3 trim3 0 0
+vt2 trim2 0 {vdd}
+vt1 trim1 0 {vdd}
+vt0 trim0 0 {vdd}
+vc2 ctrim2 0 0
+vc1 ctrim1 0 {vdd}
+vc0 ctrim0 0 {vdd}
+xbias ibias pd_a trim3 trim2 trim1 trim0 ctrim2 ctrim1 ctrim0 vbn_ramp vcas vbn vbc vdd 0 bias
 .param dt=0
 vp pa 0 pulse(0 {vdd} {0.75n+dt/2} 40p 40p 6n 12n)
 vn na 0 pulse(0 {vdd} {0.75n-dt/2} 40p 40p 6n 12n)

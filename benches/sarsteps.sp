@@ -1,10 +1,18 @@
 SAR core steps: each step as the shift of the threshold of the comparator that judges it
 * e leads l by the residue r; every threshold is found by bisection on r
 vdd vdd 0 {vdd}
-* the delay-leg line as the bias block makes it: 22 uA into a 1 um diode and 2 pF
-ibn 0 vbn 22u
-xdn vbn vbn 0 0 sg13_lv_nmos w=1u l=0.5u
-cdn vbn 0 2p
+* the converter's own bias block, trims at mid code
+vib vddib 0 {vdd}
+iib vddib ibias 2u
+vpd pd_a 0 0
+vt3 trim3 0 0
+vt2 trim2 0 {vdd}
+vt1 trim1 0 {vdd}
+vt0 trim0 0 {vdd}
+vc2 ctrim2 0 0
+vc1 ctrim1 0 {vdd}
+vc0 ctrim0 0 {vdd}
+xbias ibias pd_a trim3 trim2 trim1 trim0 ctrim2 ctrim1 ctrim0 vbn_ramp vcas vbn vbc vdd 0 bias
 .param r=200p
 ve ea 0 pulse(0 {vdd} 300p 50p 50p 4n 8n)
 vl la 0 pulse(0 {vdd} {300p+r} 50p 50p 4n 8n)
