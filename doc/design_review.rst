@@ -40,7 +40,7 @@ has not been made says so. Figures come from the schematic unless they say other
      - serious
      - pd_a after a clock edge cut the sinks before the later edge, the hold latch never cleared and Cs floated near the input.
      - pd_a and rst_force force one safe state: switches open, ramp nodes clamped, edge latches and TDC in reset, clock gate closed. The hold latch is set only by the reset pulse of an enabled edge, so it cannot be left set by the safe state.
-     - wake at tt: 32.4 ns at worst of releases 0.3 and 2.6 ns after an edge, settling on code 47 for 0.19 V (ideal 47). pdcur's three entry points: see R4. wake at ss gave no valid code after release (the TDC is too slow there). The logic bench's missing-done cases pass (tests/logic, 6 forced resets).
+     - wake: 32.4 ns at tt and 17.4 ns at ff, worst of releases 0.3 and 2.6 ns after an edge, settling on code 47 for 0.19 V (ideal 47). pdcur's three entry points: see R4. wake at ss gave no valid code after release (the TDC is too slow there). The logic bench's missing-done cases pass (tests/logic, 6 forced resets).
    * - R6
      - serious
      - With dt = tN - tP an input of +0.31 V gave code 7 instead of 56.

@@ -27,7 +27,7 @@ Every figure comes from the schematic (no block is drawn yet) and from hand runs
 | SNDR at typical | at least 33 dB | not measured: some conversions of the sine end after the next clock edge | conv, tt |
 | SNDR at every corner | at least 31 dB | not measured | conv |
 | Power at typical | at most 1 mW | not measured in a complete run | conv, tt |
-| Wake-up | at most 50 ns | 32.4 ns at tt (worst of two clock phases); no valid code at ss | wake, in the closing CI run |
+| Wake-up | at most 50 ns | 32.4 ns at tt, 17.4 ns at ff (worst of two clock phases); no valid code at ss | wake, in the closing CI run |
 | Power-down current at ff | at most 10 uA | 7.97 uA (entered mid-ramp; 7.85 mid-TDC, 7.91 tracking) | pdcur, ff, in the closing CI run |
 | SDT step mismatch, extracted | sigma at most 3 ps | core not drawn | sarsteps |
 | Coarse step mismatch | sigma at most 3 ps | not run with mismatch yet | coarsesteps |
