@@ -1,11 +1,14 @@
-bias_trim: ramp trim steps, coarse trim steps and turn-on after power-down
-.param trimcode=0
-.param ctrimcode=0
+bias_trim: wake from the power-down operating point, line currents, trims, power
+.param trimcode=7
+.param ctrimcode=3
 
 vdd vdd 0 {vdd}
 iref vdd ibias 2u
 
-vpd pd_a 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+* pd_a follows the wake waveform while pden is 1, and is low when pden is 0
+vpw pdw 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+vpe pden 0 1
+bpd pd_a 0 v = v(pdw)*v(pden)
 vt0 trim0 0 {vdd*(trimcode-2*floor(trimcode/2))}
 vt1 trim1 0 {vdd*(floor(trimcode/2)-2*floor(trimcode/4))}
 vt2 trim2 0 {vdd*(floor(trimcode/4)-2*floor(trimcode/8))}
@@ -16,72 +19,103 @@ vc2 ctrim2 0 {vdd*(floor(ctrimcode/4)-2*floor(ctrimcode/8))}
 
 xb ibias pd_a trim3 trim2 trim1 trim0 ctrim2 ctrim1 ctrim0 vbn_ramp vcas vbn_sdt vbn_crs vdd 0 bias
 
-* loads: both ramp sinks and cascodes as in vtc, ramp sink current read at 0.25 V
-vsk1 dk1 0 0.25
-xsk1 dk1 vbn_ramp 0 0 sg13_lv_nmos w=2.65u l=0.5u
-xsk2 0 vbn_ramp 0 0 sg13_lv_nmos w=2.65u l=0.5u
-xca1 0 vcas 0 0 sg13_lv_nmos w=6u l=0.13u ng=2
-xca2 0 vcas 0 0 sg13_lv_nmos w=6u l=0.13u ng=2
+* ramp loads: both sinks with their cascodes, one read at 0.6 V
+vsk dsk 0 0.6
+xkc dsk vcas xk 0 sg13_lv_nmos w=6u l=0.13u ng=2
+xks xk vbn_ramp 0 0 sg13_lv_nmos w=2.65u l=0.5u
+xks2 0 vbn_ramp 0 0 sg13_lv_nmos w=2.65u l=0.5u
+xkc2 0 vcas 0 0 sg13_lv_nmos w=6u l=0.13u ng=2
+* vcas read as the current of a copy of its own diode
+vcr dcr 0 0.8
+xcr dcr vcas 0 0 sg13_lv_nmos w=0.15u l=8u
 
-* delay legs: one 1 um leg read at 0.6 V on each line, plus 20 um of leg gates
-vls dls 0 0.6
-xls dls vbn_sdt 0 0 sg13_lv_nmos w=1u l=0.5u
-xgs 0 vbn_sdt 0 0 sg13_lv_nmos w=20u l=0.5u ng=4
-vlc dlc 0 0.6
-xlc dlc vbn_crs 0 0 sg13_lv_nmos w=1u l=0.5u
-xgc 0 vbn_crs 0 0 sg13_lv_nmos w=20u l=0.5u ng=4
+* delay legs: one unit read at 0.45 V on each line, 399 more units as load
+vls dls 0 0.45
+xls dls vbn_sdt 0 0 sg13_lv_nmos w=0.5u l=1u
+xgs dgs vbn_sdt 0 0 sg13_lv_nmos w=0.5u l=1u m=399
+vgs dgs 0 0.45
+vlc dlc 0 0.45
+xlc dlc vbn_crs 0 0 sg13_lv_nmos w=0.5u l=1u
+xgc dgc vbn_crs 0 0 sg13_lv_nmos w=0.5u l=1u m=399
+vgc dgc 0 0.45
 
-.option method=gear reltol=1e-4
 .control
 set num_threads=1
-save i(vsk1) i(vls) i(vlc) i(vdd) v(vcas) v(vdd)
 
-* turn-on: each branch within 1% of its final current
-tran 10p 100n 0 20p
-let vddv = v(vdd)[0]
-meas tran ipd avg i(vdd) from=0.2n to=0.9n
-meas tran ir_end find i(vsk1) at=100n
-meas tran is_end find i(vls) at=100n
-meas tran ic_end find i(vlc) at=100n
-let rlo = 0.99*ir_end
-let rhi = 1.01*ir_end
-let slo = 0.99*is_end
-let shi = 1.01*is_end
-let clo = 0.99*ic_end
-let chi = 1.01*ic_end
-* a line that never leaves the band reports the release time
-let tr1 = 1.025n
-let tr2 = 1.025n
-let ts1 = 1.025n
-let ts2 = 1.025n
-let tc1 = 1.025n
-let tc2 = 1.025n
-meas tran tr1 when i(vsk1)=rlo cross=last
-meas tran tr2 when i(vsk1)=rhi cross=last
-meas tran ts1 when i(vls)=slo cross=last
-meas tran ts2 when i(vls)=shi cross=last
-meas tran tc1 when i(vlc)=clo cross=last
-meas tran tc2 when i(vlc)=chi cross=last
-meas tran ibias_branch avg i(vdd) from=95n to=100n
-let ton_ramp = (max(tr1,tr2) - 1.025n)*1e9
-let ton_sdt = (max(ts1,ts2) - 1.025n)*1e9
-let ton_crs = (max(tc1,tc2) - 1.025n)*1e9
-let ton_ns = max(ton_ramp, max(ton_sdt, ton_crs))
-let p_uw = (-ibias_branch + 2e-6)*vddv*1e6
-let ipd_ua = -ipd*1e6
-let isdt_ua = -is_end*1e6
-let ton_ramp = ton_ramp
-echo "ton_ramp_ns = $&ton_ramp"
-echo "ton_sdt_ns = $&ton_sdt"
-echo "ton_crs_ns = $&ton_crs"
-echo "ton_ns = $&ton_ns"
+* final currents from the operating point with pd_a low
+alter vpe dc = 0
+op
+let vddv = v(vdd)
+let fin = vector(4)
+let fin[0] = i(vls)
+let fin[1] = i(vlc)
+let fin[2] = i(vsk)
+let fin[3] = i(vcr)
+let p_uw = -i(vdd)*vddv*1e6
+let vsdt = v(vbn_sdt)
+let vcrs = v(vbn_crs)
+let vrmp = v(vbn_ramp)
+let vcs = v(vcas)
 echo "power_uw = $&p_uw"
+echo "v_sdt = $&vsdt  v_crs = $&vcrs  v_ramp = $&vrmp  v_cas = $&vcs"
+setplot const
+let fin = op1.fin
+let vddv = op1.vddv
+
+* wake: the transient starts from the operating point with pd_a high
+alter vpe dc = 1
+save i(vls) i(vlc) i(vsk) i(vcr) i(vdd)
+tran 10p 61n 0 20p
+meas tran ipd avg i(vdd) from=0.2n to=0.9n
+let ipd_ua = -ipd*1e6
 echo "ipd_ua = $&ipd_ua"
-echo "isdt_leg_ua = $&isdt_ua"
+
+* settling: last time each current is outside 1% of its operating-point value.
+* Outside at the last point, or later than 45 ns after release, is a failure.
+let tend = 61e-9
+let k = 0
+foreach br vls vlc vsk vcr
+  let ifin = const.fin[k]
+  let dev = abs(i($br)/ifin - 1)
+  let n = length(dev) - 1
+  let tset = 0
+  let j = n
+  while j > 0
+    if dev[j] > 0.01
+      let tset = time[j]
+      break
+    end
+    let j = j - 1
+  end
+  let ts_ns = (tset - 1.025e-9)*1e9
+  let iu = -ifin*1e6
+  if tset > tend - 15e-9
+    echo "settle_ns_$br = fail (outside 1% at $&ts_ns ns, window edge)   i_ua_$br = $&iu"
+  else
+    echo "settle_ns_$br = $&ts_ns   i_ua_$br = $&iu"
+  end
+  let k = k + 1
+end
+
+* coarse ratio at ctrim 0, 3 and 7
+setplot const
+alter vpe dc = 0
+foreach cc 0 3 7
+  let c0 = $cc - 2*floor($cc/2)
+  let c1 = floor($cc/2) - 2*floor($cc/4)
+  let c2 = floor($cc/4) - 2*floor($cc/8)
+  alter vc0 dc = c0*vddv
+  alter vc1 dc = c1*vddv
+  alter vc2 dc = c2*vddv
+  op
+  let rc = i(vlc)/i(vls)
+  let rideal = 1.035 - 0.01*$cc
+  let rerr = 100*(rc/rideal - 1)
+  echo "ratio_ctrim$cc = $&rc   ideal $&rideal   err_pct $&rerr"
+end
 
 * ramp trim: sink current of every code
 setplot const
-let vddv = tran1.vddv
 let iramp = vector(16)
 let k = 0
 while k < 16
@@ -89,19 +123,16 @@ while k < 16
   let b1 = floor(k/2) - 2*floor(k/4)
   let b2 = floor(k/4) - 2*floor(k/8)
   let b3 = floor(k/8) - 2*floor(k/16)
-  alter vpd dc = 0
   alter vt0 dc = b0*vddv
   alter vt1 dc = b1*vddv
   alter vt2 dc = b2*vddv
   alter vt3 dc = b3*vddv
   op
-  let iramp[k] = -i(vsk1)
+  let const.iramp[k] = -i(vsk)
+  setplot const
   let k = k + 1
 end
 let inom = (iramp[7] + iramp[8])/2
-let code = vector(16)
-let ideal = inom*(0.65 + 0.7*code/15)
-let gerr = 100*(iramp/ideal - 1)
 let istep = inom*0.7/15
 let serr = vector(15)
 let k = 0
@@ -109,43 +140,12 @@ while k < 15
   let serr[k] = 100*((iramp[k+1] - iramp[k])/istep - 1)
   let k = k + 1
 end
-let gain_err_pct = vecmax(abs(gerr))
-let step_err_pct = vecmax(abs(serr))
 let sink_nom_ua = inom*1e6
-let span = iramp[15]/iramp[0]
+let step_err_pct = vecmax(abs(serr))
+let span0 = iramp[0]/inom
+let span15 = iramp[15]/inom
 echo "sink_nom_ua = $&sink_nom_ua"
-echo "trim_gain_err_pct = $&gain_err_pct"
+echo "sink_code0_rel = $&span0   sink_code15_rel = $&span15"
 echo "trim_step_err_pct = $&step_err_pct"
-echo "trim_span = $&span"
-
-* coarse trim: coarse leg over delay leg against 1.035 - 0.01 code
-setplot const
-let rc = vector(8)
-let k = 0
-while k < 8
-  let b0 = k - 2*floor(k/2)
-  let b1 = floor(k/2) - 2*floor(k/4)
-  let b2 = floor(k/4) - 2*floor(k/8)
-  alter vc0 dc = b0*vddv
-  alter vc1 dc = b1*vddv
-  alter vc2 dc = b2*vddv
-  op
-  let rc[k] = i(vlc)/i(vls)
-  let k = k + 1
-end
-let ccode = vector(8)
-let cerr = 100*(rc - (1.035 - 0.01*ccode))
-let cstep = vector(7)
-let k = 0
-while k < 7
-  let cstep[k] = 100*(rc[k] - rc[k+1])
-  let k = k + 1
-end
-let crs_err_pct = vecmax(abs(cerr))
-let crs_step_min = vecmin(cstep)
-let crs_step_max = vecmax(cstep)
-echo "ctrim_err_pct = $&crs_err_pct"
-echo "ctrim_step_min_pct = $&crs_step_min"
-echo "ctrim_step_max_pct = $&crs_step_max"
 .endc
 .end

@@ -1,6 +1,7 @@
 Coarse steps: residue jump at each flash threshold, from p and n to e and l
 * dt = tp - tn; each comparator threshold is found by bisection on dt, then the residue
-* l - e is timed 2 ps either side of it; a step is the jump, so D and the mux are included
+* l - e is timed 1.5 ps beyond each end of its bracket; a step is the jump less the probes'
+* spacing (the residue follows dt one to one), so D and the mux are included
 vdd vdd 0 {vdd}
 * the converter's own bias block, trims at mid code
 vib vddib 0 {vdd}
@@ -15,8 +16,8 @@ vc1 ctrim1 0 {vdd}
 vc0 ctrim0 0 {vdd}
 xbias ibias pd_a trim3 trim2 trim1 trim0 ctrim2 ctrim1 ctrim0 vbn_ramp vcas vbn vbc vdd 0 bias
 .param dt=0
-vp pa 0 pulse(0 {vdd} {0.75n+dt/2} 40p 40p 6n 12n)
-vn na 0 pulse(0 {vdd} {0.75n-dt/2} 40p 40p 6n 12n)
+vp pa 0 pulse(0 {vdd} {0.45n+dt/2} 40p 40p 8n 16n)
+vn na 0 pulse(0 {vdd} {0.45n-dt/2} 40p 40p 8n 16n)
 * drivers like the edge latch buffers of the VTC
 xpp1 pb pa vdd vdd sg13_lv_pmos w=1u l=0.13u
 xnp1 pb pa 0 0 sg13_lv_nmos w=0.5u l=0.13u
@@ -36,75 +37,176 @@ xll ll l vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xnl ll l 0 0 sg13_lv_nmos w=1.5u l=0.13u
 .control
 set num_threads=1
+* thresholds at -400, 0 and +400 ps, judged by c0, c1 and c2; windows 0.4 to 1.6 times
+* -400 and +400 ps, and +-240 ps about 0, which cover the coarse line over corners and ctrim.
+* The bisection stops at 7.5 ps: the probes need only the side of the threshold.
 let q_thr = vector(3)
+let q_lo = vector(3)
+let q_hi = vector(3)
+let q_wlo = vector(3)
+let q_whi = vector(3)
 let q_below = vector(3)
 let q_above = vector(3)
-let q_centre = vector(3)
-let q_centre[0] = -400e-12
-let q_centre[1] = 0
-let q_centre[2] = 400e-12
-* loop variables live in the first plot: a vector made after a tran is lost at the next one
+let q_xb = vector(3)
+let q_xa = vector(3)
+let q_wlo[0] = -640e-12
+let q_whi[0] = -160e-12
+let q_wlo[1] = -240e-12
+let q_whi[1] = 240e-12
+let q_wlo[2] = 160e-12
+let q_whi[2] = 640e-12
+let q_n = 6
+* the slow middle nodes need 5 ps, as in sarsteps (doc/notes/step_bench_time_step.md)
+let q_dt = 5e-12
+* the first run (dt -400 ps) is long enough for ss; later runs stop after the latest residue
+* edge, p+800 just below -400 ps, with 0.2 ns to spare: 0.4 ns after the first run's l if
+* that was in bin 0, 0.8 ns if in bin 1
+let q_stop = 4e-9
+let q_runs = 0
+let q_err = 0
 let q_x = 0
+let q_v = 0
+let q_a = 0.6
+let q_b = 0.6
+let q_read = 0
+* a failed measure leaves the value made here, so each one is set to fail its check
+let q_te = 1
+let q_tl = 1
 let q_k = 0
+let q_i = 0
+let q_bad = 0
+* loop variables live in the first plot: a vector made after a tran is lost at the next one
 while q_k < 3
-  let q_lo = q_centre[q_k] - 40e-12
-  let q_hi = q_centre[q_k] + 40e-12
-  let q_n = 0
-  while q_n < 7
-    let q_mid = (q_lo + q_hi) / 2
-    alterparam dt = $&q_mid
+  let q_lo[q_k] = q_wlo[q_k]
+  let q_hi[q_k] = q_whi[q_k]
+  let q_i = 0
+  * q_n bisection runs, then a probe below and one above
+  while q_i < q_n + 2
+    if q_i < q_n
+      let q_x = (q_lo[q_k] + q_hi[q_k]) / 2
+    end
+    if q_i = q_n
+      let q_x = q_lo[q_k] - 1.5e-12
+      let q_xb[q_k] = q_x
+    end
+    if q_i = q_n + 1
+      let q_x = q_hi[q_k] + 1.5e-12
+      let q_xa[q_k] = q_x
+    end
+    alterparam dt = $&q_x
     reset
-    tran 5p 2.8n
+    tran $&q_dt $&q_stop
+    let q_runs = q_runs + 1
+    let q_v = vecmax(v(vdd))
+    meas tran q_tl when v(l)=0.6 rise=1
+    meas tran q_te when v(e)=0.6 rise=1
+    let q_read = q_stop - 20e-12
+    if q_runs = 1
+      meas tran q_a find v(c0a) at=$&q_read
+      let q_stop = q_tl + 0.4e-9 + (0.4e-9 * (q_a gt (0.5 * q_v)))
+      let q_read = q_stop - 20e-12
+    end
+    if q_tl > (q_read - 0.2e-9)
+      echo "coarsesteps: residue edge at $&q_tl s, too late to read at dt = $&q_x s"
+      let q_err = q_err + 1
+    end
+    if q_te > q_stop
+      echo "coarsesteps: no early residue edge at dt = $&q_x s"
+      let q_err = q_err + 1
+    end
     if q_k = 0
-      meas tran q_bit find v(c0a) at=2.75n
+      meas tran q_a find v(c0a) at=$&q_read
+      meas tran q_b find v(c0b) at=$&q_read
     end
     if q_k = 1
-      meas tran q_bit find v(c1a) at=2.75n
+      meas tran q_a find v(c1a) at=$&q_read
+      meas tran q_b find v(c1b) at=$&q_read
     end
     if q_k = 2
-      meas tran q_bit find v(c2a) at=2.75n
+      meas tran q_a find v(c2a) at=$&q_read
+      meas tran q_b find v(c2b) at=$&q_read
     end
-    if q_bit > 0.6
-      let q_hi = q_mid
-    else
-      let q_lo = q_mid
+    * decided: one output high, the other low
+    let q_bad = abs(q_a - q_b) lt (0.8 * q_v)
+    if q_bad = 1
+      echo "coarsesteps: comparator $&q_k undecided at dt = $&q_x s"
+      let q_err = q_err + 1
     end
-    let q_n = q_n + 1
+    let q_a = q_a gt (0.5 * q_v)
+    if q_i < q_n
+      if q_a = 1
+        let q_hi[q_k] = q_x
+      else
+        let q_lo[q_k] = q_x
+      end
+    end
+    if q_i = q_n
+      let q_below[q_k] = q_tl - q_te
+      if q_a = 1
+        echo "coarsesteps: the probe below threshold $&q_k is above it"
+        let q_err = q_err + 1
+      end
+    end
+    if q_i = q_n + 1
+      let q_above[q_k] = q_tl - q_te
+      if q_a = 0
+        echo "coarsesteps: the probe above threshold $&q_k is below it"
+        let q_err = q_err + 1
+      end
+    end
+    let q_i = q_i + 1
   end
-  let q_thr[q_k] = (q_lo + q_hi) / 2
-  let q_x = q_thr[q_k] - 2e-12
-  alterparam dt = $&q_x
-  reset
-  tran 5p 2.8n
-  meas tran q_te when v(e)=0.6 rise=1
-  meas tran q_tl when v(l)=0.6 rise=1
-  let q_below[q_k] = q_tl - q_te
-  let q_x = q_thr[q_k] + 2e-12
-  alterparam dt = $&q_x
-  reset
-  tran 5p 2.8n
-  meas tran q_te when v(e)=0.6 rise=1
-  meas tran q_tl when v(l)=0.6 rise=1
-  let q_above[q_k] = q_tl - q_te
+  let q_thr[q_k] = (q_lo[q_k] + q_hi[q_k]) / 2
+  if q_lo[q_k] < q_wlo[q_k] + 1e-15
+    echo "coarsesteps: threshold $&q_k at the low edge of its window"
+    let q_err = q_err + 1
+  end
+  if q_hi[q_k] > q_whi[q_k] - 1e-15
+    echo "coarsesteps: threshold $&q_k at the high edge of its window"
+    let q_err = q_err + 1
+  end
   let q_k = q_k + 1
 end
-let step1 = (q_below[0] - q_above[0] + 4e-12) * 1e12
-let step2 = (q_below[1] - q_above[1] + 4e-12) * 1e12
-let step3 = (q_below[2] - q_above[2] + 4e-12) * 1e12
+let q_t = q_thr * 1e12
+let q_l = q_lo * 1e12
+let q_h = q_hi * 1e12
+let q_wl = q_wlo * 1e12
+let q_wh = q_whi * 1e12
+let q_j = 0
+* each threshold with its bracket and window, in ps
+while q_j < 3
+  let q_a = q_t[q_j]
+  let q_b = q_l[q_j]
+  let q_te = q_h[q_j]
+  let q_tl = q_wl[q_j]
+  let q_x = q_wh[q_j]
+  echo threshold $&q_a bracket $&q_b $&q_te window $&q_tl $&q_x
+  let q_j = q_j + 1
+end
+let step1 = (q_below[0] - q_above[0] + q_xa[0] - q_xb[0]) * 1e12
+let step2 = (q_below[1] - q_above[1] + q_xa[1] - q_xb[1]) * 1e12
+let step3 = (q_below[2] - q_above[2] + q_xa[2] - q_xb[2]) * 1e12
 let zero1 = q_above[0] * 1e12
 let zero2 = q_above[1] * 1e12
 let zero3 = q_above[2] * 1e12
-let thr1 = q_thr[0] * 1e12
-let thr2 = q_thr[1] * 1e12
-let thr3 = q_thr[2] * 1e12
-echo "step1_ps = $&step1"
-echo "step2_ps = $&step2"
-echo "step3_ps = $&step3"
+let thr1 = q_t[0]
+let thr2 = q_t[1]
+let thr3 = q_t[2]
 echo "threshold1_ps = $&thr1"
 echo "threshold2_ps = $&thr2"
 echo "threshold3_ps = $&thr3"
-echo "residue_at_threshold1_ps = $&zero1"
-echo "residue_at_threshold2_ps = $&zero2"
-echo "residue_at_threshold3_ps = $&zero3"
+echo "residue_above_threshold1_ps = $&zero1"
+echo "residue_above_threshold2_ps = $&zero2"
+echo "residue_above_threshold3_ps = $&zero3"
+echo "runs = $&q_runs"
+if q_err > 0
+  echo "coarsesteps: $&q_err failed checks; no steps are printed"
+  * an unknown vector is an ngspice error, which voids the run
+  let q_void = q_failed_checks
+else
+  echo "step1_ps = $&step1"
+  echo "step2_ps = $&step2"
+  echo "step3_ps = $&step3"
+end
 .endc
 .end

@@ -1,18 +1,20 @@
 # Decks of the whole converter for the command benches
 import os
 import re
+import sys
 from pathlib import Path
 
 from jontra_meas import records
-from jontra_meas.ngspice import SimulationError, run, values
+from jontra_meas.edges import first_rising
+from jontra_meas.ngspice import SimulationError, run
 
 ROOT = Path.cwd()
 PERIOD = 5e-9
 VCM = 0.85
 FIRST_EDGE = 1e-9                             # clk edges at FIRST_EDGE + k * PERIOD
-FIRST_CONVERSION = 5                          # reset release, two synchroniser edges, two periods of
-                                              # running while the bias branches settle, then conversions
+FIRST_CONVERSION = 2                          # reset released before edge 0, pd_a falls at edge 1
 STEP = os.environ.get("JONTRA_STEP", "10p")   # maximum time step, from the convergence check
+JOBS = int(os.environ.get("JONTRA_JOBS", "4"))  # ngspice runs at once in one bench
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
 CORNER = os.environ["SIGNOFF_CORNER"]
@@ -77,7 +79,7 @@ rclk clk_src clk 100
 CORE = ("xcore vinp vinn clk pd ibias trim3 trim2 trim1 trim0 ctrim2 ctrim1 ctrim0 pd_a rst_force clk_g capclk "
         "therm2 therm1 therm0 sar3 sar2 sar1 sar0 vdd 0 jontra_core\n")
 
-RELEASE = 3.55e-9
+RELEASE = 0.8e-9
 RESET = f"""vrst rst_src 0 pwl(0 {DVDD} 0.5n {DVDD} 0.55n 0 {RELEASE - 50e-12:.4e} 0 {RELEASE:.4e} {DVDD})
 rrst rst_src rst_n 100
 """
@@ -123,25 +125,21 @@ xlogic clk_g rst_n pd capclk therm2 therm1 therm0 sar3 sar2 sar1 sar0
 """ + loads
 
 
-CODE_NODES = "v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(valid)"
-
-
 LINES = ("vbn_ramp", "vcas", "vbn_sdt", "vbn_crs")
 NODE = re.compile(r"^(xbias\.[^\s#]+|ibias|vbn_ramp|vcas|vbn_sdt|vbn_crs) = (\S+)$")
 
 
-def bias_ic(trim, ctrim, folder):
-    """Initial conditions of every node of the bias block, from its own operating point.
+def bias_op(trim, ctrim, folder, pd=False):
+    """Every node of the bias block at its operating point, powered up or in power-down.
 
-    The transients start with uic (the converter's latches give ngspice no operating point),
-    and the lines, held on 2 pF through power-down, would otherwise start at zero as after
-    a cold power-up, which no bench here is about. The capacitors' inner nodes need their
-    own values, or the lines fall to zero through them at the first step.
+    In power-down the lines are cut from their diodes and float on their capacitors,
+    so the operating point is where leakage leaves them after a long sleep.
     """
-    deck = head("conv bias operating point") + f"""vdd vdd 0 {VDD}
+    name = f"bias_{trim}_{ctrim}" + ("_pd" if pd else "")
+    deck = head("bias operating point") + f"""vdd vdd 0 {VDD}
 vib vddib 0 {VDD}
 iib vddib ibias 2u
-vpd pd_a 0 0
+vpd pd_a 0 {VDD if pd else 0}
 """ + trims(trim, ctrim) + """xbias ibias pd_a trim3 trim2 trim1 trim0 ctrim2 ctrim1 ctrim0 vbn_ramp vcas vbn_sdt vbn_crs vdd 0 bias
 .control
 set num_threads=1
@@ -150,49 +148,70 @@ print all
 .endc
 .end
 """
-    log = run(deck, folder, f"bias_{trim}_{ctrim}")
+    log = run(deck, folder, name)
     found = {}
     for line in log.splitlines():
         match = NODE.match(line.strip())
         if match:
-            name = match[1]
-            found["ibias" if name == "ibias" else f"xcore.{name}"] = float(match[2])
+            node = match[1]
+            found["ibias" if node == "ibias" else f"xcore.{node}"] = float(match[2])
     missing = [line for line in LINES if f"xcore.{line}" not in found]
     if missing or "ibias" not in found:
         raise SimulationError(f"bias operating point: no value for {missing or ['ibias']}")
+    return found
+
+
+def bias_ic(trim, ctrim, folder, pd=False):
+    """Initial conditions of every node of the bias block, and the ibias voltage.
+
+    The transients start with uic (the converter's latches give ngspice no operating point),
+    and the lines, held on 2 pF through power-down, would otherwise start at zero as after
+    a cold power-up. The capacitors' inner nodes need their own values, or the lines fall
+    to zero through them at the first step.
+    """
+    found = bias_op(trim, ctrim, folder, pd)
     return ".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in sorted(found.items())) + "\n", found["ibias"]
 
 
-def converter_deck(name, inputs, trim, ctrim, periods, first, last, extra="", logic=None):
-    """The whole converter with the RTL logic; supply currents averaged from first to last."""
-    stop = edge(periods) + 3e-9
-    ic, ibias = bias_ic(trim, ctrim, WORK / name)
-    return head(f"conv {name}", logic=True) + supplies(ibias) + trims(trim, ctrim) + clock() + inputs + CORE + (logic or rtl_logic()) + ic + extra + f"""
+TAPS = ("xcore.tn0", "xcore.tn4", "xcore.tp0", "xcore.tp4", "xcore.tp8")
+
+
+def converter_deck(name, inputs, trim, ctrim, stop, waves, measures="", logic=None, ic=None, logic_cells=False,
+                   save=("i(vdd)", "i(vib)")):
+    """The whole converter from uic, the bias block at its operating point unless ic is given.
+
+    waves maps a file suffix to the nodes written there by wrdata; measures are control lines
+    run after the transient, on the waves and on save.
+    """
+    if ic is None:
+        ic = bias_ic(trim, ctrim, WORK / name)
+    text, ibias = ic
+    saved = sorted({node for nodes in waves.values() for node in nodes} | set(save))
+    written = "".join(f"wrdata {name}_{suffix}.txt {' '.join(nodes)}\n" for suffix, nodes in waves.items())
+    cells = f'.include "{LOGIC}"\n' if logic_cells else ""
+    return (head(f"{name}", logic=True) + cells + supplies(ibias) + trims(trim, ctrim) + clock() + inputs + CORE
+            + (logic or rtl_logic()) + text + f"""
 .control
 set num_threads=1
-save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(valid) v(clk) v(xcore.done) v(capclk) i(vdd) i(vib)
+save {' '.join(saved)}
 tran {STEP} {stop:.4e} uic
-meas tran ivdd avg i(vdd) from={first:.4e} to={last:.4e}
+{measures}{written}.endc
+.end
+""")
+
+
+def current_measures(first, last):
+    """Average supply currents from first to last, printed as ivdd_a and iib_a."""
+    return f"""meas tran ivdd avg i(vdd) from={first:.4e} to={last:.4e}
 meas tran iib avg i(vib) from={first:.4e} to={last:.4e}
 echo "ivdd_a = $&ivdd"
 echo "iib_a = $&iib"
-wrdata {name}_codes.txt {CODE_NODES}
-wrdata {name}_done.txt v(clk) v(xcore.done) v(capclk)
-.endc
-.end
 """
 
 
-def read_codes(folder, name, edges):
-    waves = records.read_wrdata(folder / f"{name}_codes.txt")
-    instants = [edge(k + 1) + PERIOD / 2 for k in edges]
-    codes = records.codes_from_bits(waves.time, waves.values[:, :6], instants, DVDD)
-    valid = records.codes_from_bits(waves.time, waves.values[:, 6:7], instants, DVDD)
-    if not all(valid):
-        raise SimulationError(f"{name}: valid low at a measured conversion")
-    return [int(code) for code in codes]
-
-
+CODE_WAVES = ["v(code0)", "v(code1)", "v(code2)", "v(code3)", "v(code4)", "v(code5)", "v(valid)"]
+TIMING_WAVES = ["v(clk)", "v(xcore.done)", "v(capclk)"]
+TAP_WAVES = ["v(xcore.n)", "v(xcore.p)"] + [f"v({node})" for node in TAPS]
 
 
 def read_code_stream(folder, name, edges):
@@ -202,3 +221,39 @@ def read_code_stream(folder, name, edges):
     codes = records.codes_from_bits(waves.time, waves.values[:, :6], instants, DVDD)
     valid = records.codes_from_bits(waves.time, waves.values[:, 6:7], instants, DVDD)
     return [(int(code), bool(flag)) for code, flag in zip(codes, valid)]
+
+
+def tap_delays(folder, name, edges):
+    """Coarse tap delays in ps (n+400 - n, p+400 - p, p+800 - p) of the first and the last
+    conversion in edges whose taps all rose, as (edge, delays) pairs."""
+    waves = records.read_wrdata(folder / f"{name}_taps.txt")
+    found = []
+    for k in edges:
+        times = [first_rising(waves.time, waves.values[:, column], VDD / 2, edge(k), edge(k + 1)) for column in range(7)]
+        if None not in times:
+            _, _, tn0, tn4, tp0, tp4, tp8 = times
+            found.append((k, {"n400": (tn4 - tn0) * 1e12, "p400": (tp4 - tp0) * 1e12, "p800": (tp8 - tp0) * 1e12}))
+    if not found:
+        raise SimulationError(f"{name}: the coarse taps never all rose")
+    return found[0], found[-1]
+
+
+def print_taps(label, first, last):
+    """First and last conversion's tap delays and their change, in ps and percent."""
+    (k_first, first), (k_last, last) = first, last
+    print(f"{label}first_edge = {k_first}")
+    print(f"{label}last_edge = {k_last}")
+    for tap in ("n400", "p400", "p800"):
+        change = (last[tap] - first[tap]) / first[tap] * 100
+        print(f"{label}{tap}_first_ps = {first[tap]:.2f}")
+        print(f"{label}{tap}_last_ps = {last[tap]:.2f}")
+        print(f"{label}{tap}_change_pct = {change:.3f}")
+
+
+def bench(label, main):
+    """Exit code of a command bench: 1 on any failed simulation or check."""
+    try:
+        return main()
+    except (SimulationError, records.RecordError, ValueError) as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1

@@ -6,47 +6,40 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from converter import (bias_ic, CORE, LOGIC, STEP, VCM, VDD, WORK, clock, edge, head, supplies,  # noqa: E402
-                       synthesised_logic, trims)
+from converter import (FIRST_CONVERSION, JOBS, VCM, WORK, bench, converter_deck, edge,  # noqa: E402
+                       synthesised_logic)
 from jontra_meas.worst import largest  # noqa: E402
-from jontra_meas.ngspice import SimulationError, run, values  # noqa: E402
+from jontra_meas.ngspice import run, values  # noqa: E402
 
-ENTRY_EDGE = 6                     # conversions run from edge 3
+TRIM, CTRIM = 7, 3                 # leakage does not follow the trim codes
+ENTRY_EDGE = FIRST_CONVERSION + 3  # three conversions before
 ENTRIES = {"ramp": 0.6e-9, "tdc": 2.5e-9, "tracking": 4.6e-9}
 SETTLE = 15e-9                     # leakage settles, the bias lines discharge
 WINDOW = 20e-9
+INPUTS = f"""vip sp 0 {VCM + 0.1}
+vin sn 0 {VCM - 0.1}
+rp sp vinp 100
+rn sn vinn 100
+"""
 
 
 def enter(label):
     start = edge(ENTRY_EDGE) + ENTRIES[label]
     pd = f"pwl(0 0 {start:.4e} 0 {start + 50e-12:.4e} {{dvdd}})"
-    inputs = f"""vip sp 0 {VCM + 0.1}
-vin sn 0 {VCM - 0.1}
-rp sp vinp 100
-rn sn vinn 100
-"""
     first, last = start + SETTLE, start + SETTLE + WINDOW
-    ic, ibias = bias_ic(7, 3, WORK / label)
-    deck = (head(f"pdcur {label}", logic=True) + f'.include "{LOGIC}"\n' + supplies(ibias) + trims(7, 3) + clock() + inputs
-            + CORE + synthesised_logic(pd) + ic + f"""
-.control
-set num_threads=1
-save i(vdd) i(vdvdd) i(vib)
-tran {STEP} {last:.4e} uic
-meas tran q_a avg i(vdd) from={first:.4e} to={last:.4e}
+    measures = f"""meas tran q_a avg i(vdd) from={first:.4e} to={last:.4e}
 meas tran q_d avg i(vdvdd) from={first:.4e} to={last:.4e}
 meas tran q_b avg i(vib) from={first:.4e} to={last:.4e}
 let q_total = -(q_a + q_d + q_b) * 1e6
 echo "ipd_ua = $&q_total"
-.endc
-.end
-""")
-    log = run(deck, WORK / label, label)
-    return values(log, ["ipd_ua"], label)["ipd_ua"]
+"""
+    deck = converter_deck(label, INPUTS, TRIM, CTRIM, last, {}, measures,
+                          logic=synthesised_logic(pd), logic_cells=True, save=("i(vdd)", "i(vdvdd)", "i(vib)"))
+    return values(run(deck, WORK / label, label), ["ipd_ua"], label)["ipd_ua"]
 
 
 def main():
-    with ThreadPoolExecutor(max_workers=len(ENTRIES)) as pool:
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
         currents = dict(zip(ENTRIES, pool.map(enter, ENTRIES)))
     for label, current in currents.items():
         print(f"ipd_{label}_ua = {current:.3f}")
@@ -56,8 +49,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SimulationError, ValueError) as error:
-        print(f"pdcur: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(bench("pdcur", main))

@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-# R12: one conv segment at the working time step and at a fine one; edge times must agree
-# within 0.2 ps. Run by hand (python3 benches/step_check.py TRIM CTRIM) under the same
-# SIGNOFF_* environment that conv gets; the result goes into doc/notes/time_step.md.
-import os
+# Time step of the converter benches: one conv segment at the working maximum step and at
+# a fine one; the input time tp - tn of every conversion must agree within 0.2 ps, and the
+# differences of p, n and done are printed. Run by hand
+# (python3 benches/step_check.py TRIM CTRIM [CONVERSIONS]) under the SIGNOFF_* environment
+# that conv gets; CONVERSIONS shortens the segment. The result goes into doc/notes/time_step.md.
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,44 +15,49 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import converter  # noqa: E402
 from conv import PER_SEGMENT, WARMUP, sine_inputs  # noqa: E402
 from jontra_meas import records  # noqa: E402
+from jontra_meas.edges import first_rising  # noqa: E402
 from jontra_meas.ngspice import run  # noqa: E402
 
+STEPS = ("10p", "2p")
+LIMIT_PS = 0.2
 
-def edges(step, trim, ctrim):
-    converter.STEP = step
+
+def edges(step, trim, ctrim, conversions=PER_SEGMENT):
+    """p, n and done of each conversion after its clock edge, None where missing."""
     name = f"step{step}"
     first = converter.FIRST_CONVERSION + WARMUP
-    periods = first + PER_SEGMENT + 1
-    deck = converter.converter_deck(name, sine_inputs(0), trim, ctrim, periods, converter.edge(first),
-                                    converter.edge(first + PER_SEGMENT))
-    deck = deck.replace("wrdata", f"wrdata {name}_edges.txt v(xcore.p) v(xcore.n) v(xcore.done)\nwrdata", 1)
+    stop = converter.edge(first + conversions) + converter.PERIOD / 2
+    deck = converter.converter_deck(name, sine_inputs(0), trim, ctrim, stop,
+                                    {"edges": ["v(xcore.p)", "v(xcore.n)", "v(xcore.done)"]})
+    deck = deck.replace(f"tran {converter.STEP} ", f"tran {step} ")
     folder = converter.WORK / name
     run(deck, folder, name)
     waves = records.read_wrdata(folder / f"{name}_edges.txt")
-    found = []
-    for column in range(3):
-        x = waves.values[:, column]
-        rising = np.nonzero((x[:-1] < converter.VDD / 2) & (x[1:] >= converter.VDD / 2))[0]
-        t0, t1 = waves.time[rising], waves.time[rising + 1]
-        x0, x1 = x[rising], x[rising + 1]
-        found.append(t0 + (converter.VDD / 2 - x0) * (t1 - t0) / (x1 - x0))
-    return found
+    return [[first_rising(waves.time, waves.values[:, column], converter.VDD / 2, converter.edge(k), converter.edge(k + 1))
+             for column in range(3)] for k in range(first + conversions)]
 
 
 def main():
     trim, ctrim = int(sys.argv[1]), int(sys.argv[2])
-    coarse, fine = edges("10p", trim, ctrim), edges("2p", trim, ctrim)
-    for label, a, b in zip(("p", "n", "done"), coarse, fine):
-        count = min(len(a), len(b))
-        if count == 0 or len(a) != len(b):
-            print(f"{label}: {len(a)} edges at 10 ps against {len(b)} at 2 ps")
+    conversions = int(sys.argv[3]) if len(sys.argv) > 3 else PER_SEGMENT
+    with ThreadPoolExecutor(max_workers=min(converter.JOBS, len(STEPS))) as pool:
+        coarse, fine = pool.map(lambda step: edges(step, trim, ctrim, conversions), STEPS)
+    differences = {"p": [], "n": [], "done": [], "dt": []}
+    for a, b in zip(coarse, fine):
+        if (a[0] is None) != (b[0] is None) or (a[2] is None) != (b[2] is None):
+            print(f"a conversion ran at one step and not at the other: {a} against {b}")
             return 1
-        differences = (a[:count] - b[:count]) * 1e12
-        print(f"{label}_largest_difference_ps = {np.max(np.abs(differences)):.3f}")
-    dt10 = (coarse[0] - coarse[1]) * 1e12
-    dt2 = (fine[0] - fine[1]) * 1e12
-    print(f"dt_largest_difference_ps = {np.max(np.abs(dt10 - dt2)):.3f}")
-    return 0
+        if a[0] is None or a[1] is None or b[1] is None:
+            continue
+        differences["p"].append(a[0] - b[0])
+        differences["n"].append(a[1] - b[1])
+        differences["dt"].append((a[0] - a[1]) - (b[0] - b[1]))
+        if a[2] is not None:
+            differences["done"].append(a[2] - b[2])
+    for label, found in differences.items():
+        print(f"{label}_largest_difference_ps = {np.max(np.abs(found)) * 1e12:.3f}")
+    print(f"conversions = {len(differences['dt'])}")
+    return 0 if np.max(np.abs(differences["dt"])) * 1e12 <= LIMIT_PS else 1
 
 
 if __name__ == "__main__":

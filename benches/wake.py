@@ -6,46 +6,62 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from converter import (bias_ic, CORE, PERIOD, STEP, VCM, WORK, clock, edge, head, read_code_stream, rtl_logic,  # noqa: E402
-                       supplies, trims)
+from converter import (CODE_WAVES, JOBS, LINES, PERIOD, TAP_WAVES, VCM, WORK, bench, bias_ic,  # noqa: E402
+                       bias_op, converter_deck, edge, print_taps, read_code_stream, rtl_logic, tap_delays)
+from trim import search  # noqa: E402
 from jontra_meas.worst import largest  # noqa: E402
-from jontra_meas.ngspice import SimulationError, run  # noqa: E402
+from jontra_meas.ngspice import SimulationError, run, values  # noqa: E402
 
 VIN = 0.19                       # differential, code 47 ideal, away from a bin edge
 PHASES = (0.3e-9, 2.6e-9)        # release just after an edge and late in the period
-RELEASE_EDGE = 4
-PERIODS_AFTER = 12
-TRIM, CTRIM = 7, 3
+RELEASE_EDGE = 3                 # pd held from the start: reset, clock stop and safe state settle
+PERIODS_AFTER = 31               # 155 ns after release
+REFERENCE_PERIODS = 12           # pd low throughout; the last four codes are the settled one
+DRIFT_WINDOW = 5e-9              # the held lines may not move over the last 5 ns before release
+DRIFT_LIMIT_MV = 1.0
 
-
-def release(phase):
-    name = f"phase{int(round(phase * 1e12))}"
-    start = edge(RELEASE_EDGE) + phase
-    stop_edge = RELEASE_EDGE + PERIODS_AFTER + 1
-    pd = f"pwl(0 {{dvdd}} {start:.4e} {{dvdd}} {start + 50e-12:.4e} 0)"
-    inputs = f"""vip sp 0 {VCM + VIN / 2}
+INPUTS = f"""vip sp 0 {VCM + VIN / 2}
 vin sn 0 {VCM - VIN / 2}
 rp sp vinp 100
 rn sn vinn 100
 """
-    folder = WORK / name
-    ic, ibias = bias_ic(TRIM, CTRIM, folder)
-    deck = (head(f"wake {name}", logic=True) + supplies(ibias) + trims(TRIM, CTRIM) + clock() + inputs + CORE + rtl_logic(pd)
-            + ic + f"""
-.control
-set num_threads=1
-save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(valid)
-tran {STEP} {edge(stop_edge):.4e} uic
-wrdata {name}_codes.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(valid)
-.endc
-.end
-""")
-    run(deck, folder, name)
-    edges = list(range(RELEASE_EDGE, stop_edge - 1))
-    stream = read_code_stream(folder, name, edges)
-    settled = stream[-1][0]
-    if not stream[-1][1]:
-        raise SimulationError(f"{name}: valid never rose after the release")
+
+
+def reference(trim, ctrim):
+    """The settled code, from a run with pd low throughout."""
+    name = "reference"
+    stop = edge(REFERENCE_PERIODS + 1) + PERIOD / 2 + 0.2e-9
+    run(converter_deck(name, INPUTS, trim, ctrim, stop, {"codes": CODE_WAVES}), WORK / name, name)
+    stream = read_code_stream(WORK / name, name, range(REFERENCE_PERIODS - 3, REFERENCE_PERIODS + 1))
+    codes = [code for code, valid in stream if valid]
+    if len(codes) < 4 or max(codes) - min(codes) > 1:
+        raise SimulationError(f"{name}: codes {stream} with pd low throughout do not settle")
+    return round(sum(codes) / len(codes))
+
+
+def release(phase, trim, ctrim, ic):
+    """Release from the power-down operating point: codes after release, and the held lines' drift."""
+    name = f"phase{int(round(phase * 1e12))}"
+    start = edge(RELEASE_EDGE) + phase
+    last = RELEASE_EDGE + PERIODS_AFTER
+    stop = edge(last + 1) + PERIOD / 2 + 0.2e-9
+    pd = f"pwl(0 {{dvdd}} {start:.4e} {{dvdd}} {start + 50e-12:.4e} 0)"
+    lines = [f"v(xcore.{line})" for line in LINES]
+    drift = "".join(f"""meas tran q_a{i} find {node} at={start - DRIFT_WINDOW:.4e}
+meas tran q_b{i} find {node} at={start:.4e}
+let q_d{i} = abs(q_b{i} - q_a{i}) * 1e3
+echo "drift{i}_mv = $&q_d{i}"
+""" for i, node in enumerate(lines))
+    waves = {"codes": CODE_WAVES, "taps": TAP_WAVES}
+    log = run(converter_deck(name, INPUTS, trim, ctrim, stop, waves, drift, logic=rtl_logic(pd), ic=ic),
+              WORK / name, name)
+    drifts = values(log, [f"drift{i}_mv" for i in range(len(lines))], name)
+    edges = list(range(RELEASE_EDGE, last + 1))
+    return name, start, edges, read_code_stream(WORK / name, name, edges), max(drifts.values())
+
+
+def wake_time(name, start, edges, stream, settled):
+    """Release to the first code from which every code is valid and within 1 LSB of settled, in ns."""
     first = None
     for index, (code, valid) in enumerate(stream):
         good = valid and abs(code - settled) <= 1
@@ -53,25 +69,41 @@ wrdata {name}_codes.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(
             first = index
         elif not good:
             first = None
+    if first is None:
+        raise SimulationError(f"{name}: not settled {len(edges)} periods after release; codes {stream}")
     # the code of the conversion at edge k is out at edge k + 1
-    ready = edge(edges[first] + 1)
-    return (ready - start) * 1e9, settled, stream
+    return (edge(edges[first] + 1) - start) * 1e9
 
 
 def main():
-    with ThreadPoolExecutor(max_workers=len(PHASES)) as pool:
-        results = list(pool.map(release, PHASES))
-    for phase, (wake, settled, stream) in zip(PHASES, results):
-        print(f"wake_phase{int(round(phase * 1e12))}ps_ns = {wake:.2f}")
-        print(f"settled_code_phase{int(round(phase * 1e12))}ps = {settled}")
-    latest, _ = largest([wake for wake, _, _ in results])
+    found = search()
+    found.report()
+    folder = WORK / "bias"
+    asleep = bias_op(found.trim, found.ctrim, folder, pd=True)
+    awake = bias_op(found.trim, found.ctrim, folder)
+    for line in LINES:
+        print(f"{line}_awake_v = {awake[f'xcore.{line}']:.4f}")
+        print(f"{line}_asleep_v = {asleep[f'xcore.{line}']:.4f}")
+    ic = bias_ic(found.trim, found.ctrim, folder, pd=True)
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        settled = pool.submit(reference, found.trim, found.ctrim)
+        runs = [pool.submit(release, phase, found.trim, found.ctrim, ic) for phase in PHASES]
+        settled = settled.result()
+        runs = [job.result() for job in runs]
+    print(f"settled_code = {settled}")
+    wakes = []
+    for name, start, edges, stream, drift in runs:
+        wake = wake_time(name, start, edges, stream, settled)
+        print(f"held_line_drift_{name}ps_mv = {drift:.3f}")
+        print(f"wake_{name}ps_ns = {wake:.2f}")
+        print_taps(f"tap_{name}ps_", *tap_delays(WORK / name, name, edges))
+        if drift > DRIFT_LIMIT_MV:
+            raise SimulationError(f"{name}: a held line moved {drift:.2f} mV in the {DRIFT_WINDOW * 1e9:.0f} ns before release")
+        wakes.append(wake)
+    latest, _ = largest(wakes)
     print(f"wake_ns = {latest:.2f}")
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SimulationError, ValueError) as error:
-        print(f"wake: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(bench("wake", main))

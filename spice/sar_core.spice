@@ -1,174 +1,82 @@
-.include spice/sdt_cell.spice
-.include spice/tcomp.spice
-* four-stage SAR TDC of SDT cells
-* e leads l by the residue r in [0, 400) ps; sar3 is the 200 ps decision
-* cells run from vbn at 30 uA/um; all eight stage cells carry 2.5 um of legs when
-* unskewed, so both sides of a stage load alike and steps are pure current ratios
+.include spice/cells.spice
+* four-stage SAR TDC: e leads l by the residue r in [0, 400) ps; sar3 is the 200 ps decision
+* Stage 2 starts without its skew legs, and decision 1 adds them on the side that arrived
+* later, before that side's edge leaves its window. Stages 3 and 4 run every way at once from
+* the edges before them, and decisions 2 and 3 pick the answer, so they need no window.
 .subckt sar_core e l rstb arm1 arm2 arm3 arm4 vbn sar3 sar2 sar1 sar0 done vdd vss
-
-* local reset, for the window gates that must clear in parallel with the cells
-xprs rst rstb vdd vdd sg13_lv_pmos w=2u l=0.13u
-xnrs rst rstb vss vss sg13_lv_nmos w=1u l=0.13u
+xrst rstb rst vdd vss inv wp=2u wn=1u
 
 * stage 1: e late by a fixed 200 ps
-xe1   e   e1  vss  rstb vbn vdd vss sdt_cell nb=0.731 ns=1.769   ; skew leg held out
-xl1   l   l1  vdd  rstb vbn vdd vss sdt_cell nb=0.731 ns=1.769   ; skew leg held in
-xc1   e1  l1  arm1 d1e d1l vdd vss tcomp
-
-* window 1: bias part and gate part, so decision 1 and its leg drive settle before the
-* earlier edge reaches the next skewed node; the gates clear with the reset
-xwe1  e1  w1e vss  rstb vbn vdd vss sdt_cell nb=2.5 ns=0.5
-xpq1e1a g1e w1e vdd vdd sg13_lv_pmos w=1u l=0.13u
-xpq1e1b g1e rstb vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnq1e1a g1e w1e q1e1m vss sg13_lv_nmos w=1u l=0.13u
-xnq1e1b q1e1m rstb vss vss sg13_lv_nmos w=1u l=0.13u
-xpq1e2a q1e2m rst vdd vdd sg13_lv_pmos w=2u l=0.13u
-xpq1e2b h1e g1e q1e2m vdd sg13_lv_pmos w=2u l=0.13u
-xnq1e2a h1e g1e vss vss sg13_lv_nmos w=0.5u l=0.13u
-xnq1e2b h1e rst vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpq1e3a j1e h1e vdd vdd sg13_lv_pmos w=1u l=0.13u
-xpq1e3b j1e rstb vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnq1e3a j1e h1e q1e3m vss sg13_lv_nmos w=1u l=0.13u
-xnq1e3b q1e3m rstb vss vss sg13_lv_nmos w=1u l=0.13u
-xpq1e4a q1e4m rst vdd vdd sg13_lv_pmos w=4u l=0.13u
-xpq1e4b i1e j1e q1e4m vdd sg13_lv_pmos w=4u l=0.13u
-xnq1e4a i1e j1e vss vss sg13_lv_nmos w=1u l=0.13u
-xnq1e4b i1e rst vss vss sg13_lv_nmos w=1u l=0.13u
-xwl1  l1  w1l vss  rstb vbn vdd vss sdt_cell nb=2.5 ns=0.5
-xpq1l1a g1l w1l vdd vdd sg13_lv_pmos w=1u l=0.13u
-xpq1l1b g1l rstb vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnq1l1a g1l w1l q1l1m vss sg13_lv_nmos w=1u l=0.13u
-xnq1l1b q1l1m rstb vss vss sg13_lv_nmos w=1u l=0.13u
-xpq1l2a q1l2m rst vdd vdd sg13_lv_pmos w=2u l=0.13u
-xpq1l2b h1l g1l q1l2m vdd sg13_lv_pmos w=2u l=0.13u
-xnq1l2a h1l g1l vss vss sg13_lv_nmos w=0.5u l=0.13u
-xnq1l2b h1l rst vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpq1l3a j1l h1l vdd vdd sg13_lv_pmos w=1u l=0.13u
-xpq1l3b j1l rstb vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnq1l3a j1l h1l q1l3m vss sg13_lv_nmos w=1u l=0.13u
-xnq1l3b q1l3m rstb vss vss sg13_lv_nmos w=1u l=0.13u
-xpq1l4a q1l4m rst vdd vdd sg13_lv_pmos w=4u l=0.13u
-xpq1l4b i1l j1l q1l4m vdd sg13_lv_pmos w=4u l=0.13u
-xnq1l4a i1l j1l vss vss sg13_lv_nmos w=1u l=0.13u
-xnq1l4b i1l rst vss vss sg13_lv_nmos w=1u l=0.13u
-* leg drive: e leads, so the e side of stage 2 loses its skew leg
-xps1e s2e d1e vdd vdd sg13_lv_pmos w=1u l=0.13u
-xns1e s2e d1e vss vss sg13_lv_nmos w=0.5u l=0.13u
-xps1l s2l d1l vdd vdd sg13_lv_pmos w=1u l=0.13u
-xns1l s2l d1l vss vss sg13_lv_nmos w=0.5u l=0.13u
+xe1 e e1 vss rstb vbn vdd vss sdt_cell nb=2.213 ns=2.787
+xl1 l l1 vdd rstb vbn vdd vss sdt_cell nb=2.213 ns=2.787
+xc1 e1 l1 arm1 d1e d1l vdd vss tcomp
+xwe1 e1 i1e rstb rst vdd vss window
+xwl1 l1 i1l rstb rst vdd vss window
 
 * stage 2: 100 ps
-xe2   i1e e2  s2e  rstb vbn vdd vss sdt_cell nb=1.106 ns=1.394
-xl2   i1l l2  s2l  rstb vbn vdd vss sdt_cell nb=1.106 ns=1.394
-xc2   e2  l2  arm2 d2e d2l vdd vss tcomp
+xe2 i1e e2 d1l rstb vbn vdd vss sdt_cell nb=2.935 ns=2.065
+xl2 i1l l2 d1e rstb vbn vdd vss sdt_cell nb=2.935 ns=2.065
+xc2 e2 l2 arm2 d2e d2l vdd vss tcomp
+xbe2 e2 j2e rstb vdd vss fanout
+xbl2 l2 j2l rstb vdd vss fanout
 
-* window 2
-xwe2  e2  w2e vss  rstb vbn vdd vss sdt_cell nb=2.5 ns=0.5
-xpq2e1a g2e w2e vdd vdd sg13_lv_pmos w=1u l=0.13u
-xpq2e1b g2e rstb vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnq2e1a g2e w2e q2e1m vss sg13_lv_nmos w=1u l=0.13u
-xnq2e1b q2e1m rstb vss vss sg13_lv_nmos w=1u l=0.13u
-xpq2e2a q2e2m rst vdd vdd sg13_lv_pmos w=2u l=0.13u
-xpq2e2b h2e g2e q2e2m vdd sg13_lv_pmos w=2u l=0.13u
-xnq2e2a h2e g2e vss vss sg13_lv_nmos w=0.5u l=0.13u
-xnq2e2b h2e rst vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpq2e3a j2e h2e vdd vdd sg13_lv_pmos w=1u l=0.13u
-xpq2e3b j2e rstb vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnq2e3a j2e h2e q2e3m vss sg13_lv_nmos w=1u l=0.13u
-xnq2e3b q2e3m rstb vss vss sg13_lv_nmos w=1u l=0.13u
-xpq2e4a q2e4m rst vdd vdd sg13_lv_pmos w=4u l=0.13u
-xpq2e4b i2e j2e q2e4m vdd sg13_lv_pmos w=4u l=0.13u
-xnq2e4a i2e j2e vss vss sg13_lv_nmos w=1u l=0.13u
-xnq2e4b i2e rst vss vss sg13_lv_nmos w=1u l=0.13u
-xwl2  l2  w2l vss  rstb vbn vdd vss sdt_cell nb=2.5 ns=0.5
-xpq2l1a g2l w2l vdd vdd sg13_lv_pmos w=1u l=0.13u
-xpq2l1b g2l rstb vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnq2l1a g2l w2l q2l1m vss sg13_lv_nmos w=1u l=0.13u
-xnq2l1b q2l1m rstb vss vss sg13_lv_nmos w=1u l=0.13u
-xpq2l2a q2l2m rst vdd vdd sg13_lv_pmos w=2u l=0.13u
-xpq2l2b h2l g2l q2l2m vdd sg13_lv_pmos w=2u l=0.13u
-xnq2l2a h2l g2l vss vss sg13_lv_nmos w=0.5u l=0.13u
-xnq2l2b h2l rst vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpq2l3a j2l h2l vdd vdd sg13_lv_pmos w=1u l=0.13u
-xpq2l3b j2l rstb vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnq2l3a j2l h2l q2l3m vss sg13_lv_nmos w=1u l=0.13u
-xnq2l3b q2l3m rstb vss vss sg13_lv_nmos w=1u l=0.13u
-xpq2l4a q2l4m rst vdd vdd sg13_lv_pmos w=4u l=0.13u
-xpq2l4b i2l j2l q2l4m vdd sg13_lv_pmos w=4u l=0.13u
-xnq2l4a i2l j2l vss vss sg13_lv_nmos w=1u l=0.13u
-xnq2l4b i2l rst vss vss sg13_lv_nmos w=1u l=0.13u
-xps2e s3e d2e vdd vdd sg13_lv_pmos w=1u l=0.13u
-xns2e s3e d2e vss vss sg13_lv_nmos w=0.5u l=0.13u
-xps2l s3l d2l vdd vdd sg13_lv_pmos w=1u l=0.13u
-xns2l s3l d2l vss vss sg13_lv_nmos w=0.5u l=0.13u
+* stage 3: 50 ps both ways; pair a has l fast (decision 2 says e led), pair b has e fast
+xe3a j2e e3a vss rstb vbn vdd vss sdt_cell nb=3.807 ns=1.193
+xl3a j2l l3a vdd rstb vbn vdd vss sdt_cell nb=3.807 ns=1.193
+xe3b j2e e3b vdd rstb vbn vdd vss sdt_cell nb=3.807 ns=1.193
+xl3b j2l l3b vss rstb vbn vdd vss sdt_cell nb=3.807 ns=1.193
+xc3a e3a l3a arm3 d3ae d3al vdd vss tcomp
+xc3b e3b l3b arm3 d3be d3bl vdd vss tcomp
+xbe3a e3a j3ae rstb vdd vss fanout
+xbl3a l3a j3al rstb vdd vss fanout
+xbe3b e3b j3be rstb vdd vss fanout
+xbl3b l3b j3bl rstb vdd vss fanout
 
-* stage 3: 50 ps
-xe3   i2e e3  s3e  rstb vbn vdd vss sdt_cell nb=1.542 ns=0.958
-xl3   i2l l3  s3l  rstb vbn vdd vss sdt_cell nb=1.542 ns=0.958
-xc3   e3  l3  arm3 d3e d3l vdd vss tcomp
+* stage 4: 25 ps both ways behind each stage 3 pair
+xe4aa j3ae e4aa vss rstb vbn vdd vss sdt_cell nb=4.45 ns=0.55
+xl4aa j3al l4aa vdd rstb vbn vdd vss sdt_cell nb=4.45 ns=0.55
+xe4ab j3ae e4ab vdd rstb vbn vdd vss sdt_cell nb=4.45 ns=0.55
+xl4ab j3al l4ab vss rstb vbn vdd vss sdt_cell nb=4.45 ns=0.55
+xe4ba j3be e4ba vss rstb vbn vdd vss sdt_cell nb=4.45 ns=0.55
+xl4ba j3bl l4ba vdd rstb vbn vdd vss sdt_cell nb=4.45 ns=0.55
+xe4bb j3be e4bb vdd rstb vbn vdd vss sdt_cell nb=4.45 ns=0.55
+xl4bb j3bl l4bb vss rstb vbn vdd vss sdt_cell nb=4.45 ns=0.55
+xc4aa e4aa l4aa arm4 d4aae d4aal vdd vss tcomp
+xc4ab e4ab l4ab arm4 d4abe d4abl vdd vss tcomp
+xc4ba e4ba l4ba arm4 d4bae d4bal vdd vss tcomp
+xc4bb e4bb l4bb arm4 d4bbe d4bbl vdd vss tcomp
 
-* stage 4: 25 ps, both ways at once from the stage 3 edges; pair a has e late (decision 3
-* says e led), pair b has l late, and decision 3 picks the answer, so stage 4 needs no window
-xe4a  e3  e4a vss  rstb vbn vdd vss sdt_cell nb=1.938 ns=0.562
-xl4a  l3  l4a vdd  rstb vbn vdd vss sdt_cell nb=1.938 ns=0.562
-xe4b  e3  e4b vdd  rstb vbn vdd vss sdt_cell nb=1.938 ns=0.562
-xl4b  l3  l4b vss  rstb vbn vdd vss sdt_cell nb=1.938 ns=0.562
-xc4a  e4a l4a arm4 d4ae d4al vdd vss tcomp
-xc4b  e4b l4b arm4 d4be d4bl vdd vss tcomp
+* decisions out
+* sar1 = d2e.d3ae + d2l.d3be
+* sar0 = d2e.(d3ae.d4aae + d3al.d4abe) + d2l.(d3be.d4bae + d3bl.d4bbe)
+xo3 d1e sar3 vdd vss buf
+xo2 d2e sar2 vdd vss buf
+xm1 d1l dm1 vdd vss buf
+xm2 d2l dm2 vdd vss buf
+xs1a d2e d3ae m1a vdd vss nand2
+xs1b d2l d3be m1b vdd vss nand2
+xs1 m1a m1b sar1 vdd vss nand2
+xs0a d3ae d4aae m0a vdd vss nand2
+xs0b d3al d4abe m0b vdd vss nand2
+xs0c d3be d4bae m0c vdd vss nand2
+xs0d d3bl d4bbe m0d vdd vss nand2
+xs0e m0a m0b f0a vdd vss nand2
+xs0f m0c m0d f0b vdd vss nand2
+xs0g d2e f0a g0a vdd vss nand2
+xs0h d2l f0b g0b vdd vss nand2
+xs0 g0a g0b sar0 vdd vss nand2
 
-* decisions out, one buffer each so the latches see equal loads
-xpo3a o3 d1e vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xno3a o3 d1e vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpo3b sar3 o3 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xno3b sar3 o3 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpo2a o2 d2e vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xno2a o2 d2e vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpo2b sar2 o2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xno2b sar2 o2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpo1a o1 d3e vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xno1a o1 d3e vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpo1b sar1 o1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xno1b sar1 o1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-* sar0 = d3e.d4ae + d3l.d4be, an AOI22 and an inverter
-xpo0a o0 d3e pa0 vdd sg13_lv_pmos w=1u l=0.13u
-xpo0b o0 d4ae pa0 vdd sg13_lv_pmos w=1u l=0.13u
-xpo0c pa0 d3l vdd vdd sg13_lv_pmos w=1u l=0.13u
-xpo0d pa0 d4be vdd vdd sg13_lv_pmos w=1u l=0.13u
-xno0a o0 d3e na0 vss sg13_lv_nmos w=0.5u l=0.13u
-xno0b na0 d4ae vss vss sg13_lv_nmos w=0.5u l=0.13u
-xno0c o0 d3l nb0 vss sg13_lv_nmos w=0.5u l=0.13u
-xno0d nb0 d4be vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpo0e sar0 o0 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xno0e sar0 o0 vss vss sg13_lv_nmos w=0.5u l=0.13u
-* dummy loads on the l-side decisions, matching the e side
-xpd1 dm1 d1l vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xnd1 dm1 d1l vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpd2 dm2 d2l vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xnd2 dm2 d2l vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpd3 dm3 d3l vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xnd3 dm3 d3l vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpd4 dm4 d4al vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnd4 dm4 d4al vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpd5 dm5 d4bl vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnd5 dm5 d4bl vss vss sg13_lv_nmos w=0.5u l=0.13u
-
-* done: comparator 3 and both stage 4 comparators decided
-xpn1  dp1 d3e vdd vdd sg13_lv_pmos w=1u l=0.13u           ; x3 = NOR2 (d3e, d3l)
-xpn2  x3  d3l dp1 vdd sg13_lv_pmos w=1u l=0.13u
-xnn1  x3  d3e vss vss sg13_lv_nmos w=0.5u l=0.13u
-xnn2  x3  d3l vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpn3  dp2 d4ae vdd vdd sg13_lv_pmos w=1u l=0.13u          ; xa = NOR2 (d4ae, d4al)
-xpn4  xa  d4al dp2 vdd sg13_lv_pmos w=1u l=0.13u
-xnn3  xa  d4ae vss vss sg13_lv_nmos w=0.5u l=0.13u
-xnn4  xa  d4al vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpn5  dp3 d4be vdd vdd sg13_lv_pmos w=1u l=0.13u          ; xb = NOR2 (d4be, d4bl)
-xpn6  xb  d4bl dp3 vdd sg13_lv_pmos w=1u l=0.13u
-xnn5  xb  d4be vss vss sg13_lv_nmos w=0.5u l=0.13u
-xnn6  xb  d4bl vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpn7  dq1 x3  vdd vdd sg13_lv_pmos w=1.5u l=0.13u         ; done = NOR3 (x3, xa, xb)
-xpn8  dq2 xa  dq1 vdd sg13_lv_pmos w=1.5u l=0.13u
-xpn9  done xb dq2 vdd sg13_lv_pmos w=1.5u l=0.13u
-xnn7  done x3 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xnn8  done xa vss vss sg13_lv_nmos w=0.5u l=0.13u
-xnn9  done xb vss vss sg13_lv_nmos w=0.5u l=0.13u
+* done: every comparator from stage 2 on decided; the pairs not chosen see 25 ps or more
+xu2 d2e d2l u2 vdd vss nor2 wp=2u wn=0.5u
+xu3a d3ae d3al u3a vdd vss nor2 wp=2u wn=0.5u
+xu3b d3be d3bl u3b vdd vss nor2 wp=2u wn=0.5u
+xu4aa d4aae d4aal u4aa vdd vss nor2 wp=2u wn=0.5u
+xu4ab d4abe d4abl u4ab vdd vss nor2 wp=2u wn=0.5u
+xu4ba d4bae d4bal u4ba vdd vss nor2 wp=2u wn=0.5u
+xu4bb d4bbe d4bbl u4bb vdd vss nor2 wp=2u wn=0.5u
+xw1 u2 u3a u3b w1 vdd vss nor3
+xw2 u4aa u4ab w2 vdd vss nor2 wp=2u wn=0.5u
+xw3 u4ba u4bb w3 vdd vss nor2 wp=2u wn=0.5u
+xd1 w1 w2 w3 dnb vdd vss nand3
+xd2 dnb done vdd vss inv wp=2u wn=1u
 .ends
