@@ -46,22 +46,25 @@ def head(title, logic=False):
     return "\n".join(lines) + "\n"
 
 
-def supplies(ibias_volts):
-    """Supplies and the bench current; ibias is held at its operating point for the first 2 ns.
+HELD = ("ibias", "xcore.xbias.vbp_d", "xcore.xbias.vbp_r", "xcore.vbn_sdt", "xcore.vbn_crs", "xcore.vbn_ramp", "xcore.vcas")
+
+
+def supplies(held):
+    """Supplies and the bench current; the bias block's slow nodes are held at their
+    operating point for the first 2 ns.
 
     The transients start with uic, and ngspice starts the kit's transistor charges at zero,
-    which pulls the ibias node to about 0.07 V at the first step; it would then take some
-    50 ns to recover, so a bench switch holds it for a moment instead.
+    which pulls ibias to about 0.07 V and the delay-leg lines 50 mV low at the first step.
+    Those nodes carry tens of nanoamperes and would take microseconds to recover, so bench
+    switches hold them for a moment instead.
     """
-    return f"""vdd vdd 0 pwl(0 0 0.5n {VDD})
-vdvdd dvdd 0 pwl(0 0 0.5n {DVDD})
-vib vddib 0 pwl(0 0 0.5n {VDD})
-iib vddib ibias 2u
-vibh ibh 0 {ibias_volts:.6f}
-vibc ibc 0 pwl(0 1 2n 1 2.05n 0)
-sibh ibias ibh ibc 0 ibias_hold
-.model ibias_hold sw vt=0.5 vh=0.1 ron=100 roff=1e12
-"""
+    lines = [f"vdd vdd 0 pwl(0 0 0.5n {VDD})", f"vdvdd dvdd 0 pwl(0 0 0.5n {DVDD})",
+             f"vib vddib 0 pwl(0 0 0.5n {VDD})", "iib vddib ibias 2u",
+             "vibc ibc 0 pwl(0 1 2n 1 2.05n 0)", ".model ibias_hold sw vt=0.5 vh=0.1 ron=100 roff=1e12"]
+    for index, node in enumerate(HELD):
+        lines.append(f"vhold{index} hold{index} 0 {held[node]:.6f}")
+        lines.append(f"shold{index} {node} hold{index} ibc 0 ibias_hold")
+    return "\n".join(lines) + "\n"
 
 
 def trims(trim, ctrim):
@@ -132,8 +135,8 @@ NODE = re.compile(r"^(xbias\.[^\s#]+|ibias|vbn_ramp|vcas|vbn_sdt|vbn_crs) = (\S+
 def bias_op(trim, ctrim, folder, pd=False):
     """Every node of the bias block at its operating point, powered up or in power-down.
 
-    In power-down the lines are cut from their diodes and float on their capacitors,
-    so the operating point is where leakage leaves them after a long sleep.
+    The bias block stays on in power-down, so with pd_a high this is where a long sleep
+    leaves it.
     """
     name = f"bias_{trim}_{ctrim}" + ("_pd" if pd else "")
     deck = head("bias operating point") + f"""vdd vdd 0 {VDD}
@@ -162,15 +165,18 @@ print all
 
 
 def bias_ic(trim, ctrim, folder, pd=False):
-    """Initial conditions of every node of the bias block, and the ibias voltage.
+    """Initial conditions of every node of the bias block, and the values of its held nodes.
 
     The transients start with uic (the converter's latches give ngspice no operating point),
-    and the lines, held on 2 pF through power-down, would otherwise start at zero as after
-    a cold power-up. The capacitors' inner nodes need their own values, or the lines fall
-    to zero through them at the first step.
+    and the lines would otherwise start at zero as after a cold power-up. The capacitors'
+    inner nodes need their own values, or the lines fall to zero through them at the first step.
     """
     found = bias_op(trim, ctrim, folder, pd)
-    return ".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in sorted(found.items())) + "\n", found["ibias"]
+    missing = [node for node in HELD if node not in found]
+    if missing:
+        raise SimulationError(f"bias operating point: no value for {missing}")
+    text = ".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in sorted(found.items())) + "\n"
+    return text, {node: found[node] for node in HELD}
 
 
 TAPS = ("xcore.tn0", "xcore.tn4", "xcore.tp0", "xcore.tp4", "xcore.tp8")
@@ -185,11 +191,11 @@ def converter_deck(name, inputs, trim, ctrim, stop, waves, measures="", logic=No
     """
     if ic is None:
         ic = bias_ic(trim, ctrim, WORK / name)
-    text, ibias = ic
+    text, held = ic
     saved = sorted({node for nodes in waves.values() for node in nodes} | set(save))
     written = "".join(f"wrdata {name}_{suffix}.txt {' '.join(nodes)}\n" for suffix, nodes in waves.items())
     cells = f'.include "{LOGIC}"\n' if logic_cells else ""
-    return (head(f"{name}", logic=True) + cells + supplies(ibias) + trims(trim, ctrim) + clock() + inputs + CORE
+    return (head(f"{name}", logic=True) + cells + supplies(held) + trims(trim, ctrim) + clock() + inputs + CORE
             + (logic or rtl_logic()) + text + f"""
 .control
 set num_threads=1

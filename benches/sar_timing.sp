@@ -18,9 +18,9 @@ ve ea 0 pulse(0 {vdd} 300p 50p 50p 4n 8n)
 vl la 0 pulse(0 {vdd} {300p+r} 50p 50p 4n 8n)
 * drivers as strong as the residue selector's output
 xde1 ea eb vdd 0 inv
-xde2 eb e vdd 0 nor2 wp=4u wn=1u
+xde2 eb 0 e vdd 0 nor2 wp=4u wn=1u
 xdl1 la lb vdd 0 inv
-xdl2 lb l vdd 0 nor2 wp=4u wn=1u
+xdl2 lb 0 l vdd 0 nor2 wp=4u wn=1u
 vrst rstb 0 {vdd}
 xs e l rstb rstb rstb rstb rstb vbn s3 s2 s1 s0 done vdd 0 sar_core
 cs3 s3 0 3f
@@ -38,6 +38,7 @@ let q_margin = vector(3)
 let q_lo = 100e-12
 let q_hi = 300e-12
 let q_step = 0
+let q_thr = 0
 let q_mid = 0
 let q_x = 0
 let q_k = 0
@@ -89,9 +90,8 @@ meas tran q_e1 when v(xs.e1)=0.5 rise=1
 meas tran q_l1 when v(xs.l1)=0.5 rise=1
 meas tran q_i1e when v(xs.i1e)=0.5 rise=1
 meas tran q_e2 when v(xs.e2)=0.5 rise=1
-meas tran q_i2e when v(xs.i2e)=0.5 rise=1
-meas tran q_e3 when v(xs.e3)=0.5 rise=1
-meas tran q_e4a when v(xs.e4a)=0.5 rise=1
+meas tran q_e3 when v(xs.e3a)=0.5 rise=1
+meas tran q_e4 when v(xs.e4aa)=0.5 rise=1
 meas tran q_done when v(done)=0.5 rise=1
 let threshold200_ps = q_thr * 1e12
 let decide_10ps_ps = q_dec[0]
@@ -104,8 +104,8 @@ let cell_slow1_ps = (q_e1 - q_e) * 1e12
 let cell_fast1_ps = (q_l1 - q_l) * 1e12
 let window_ps = (q_i1e - q_e1) * 1e12
 let cell_slow2_ps = (q_e2 - q_i1e) * 1e12
-let stage2_ps = (q_i2e - q_i1e) * 1e12
-let stage3_to_4_ps = (q_e4a - q_i2e) * 1e12
+let stage3_ps = (q_e3 - q_e2) * 1e12
+let stage4_ps = (q_e4 - q_e3) * 1e12
 let done_after_l_ps = (q_done - q_l) * 1e12
 echo "threshold200_ps = $&threshold200_ps"
 echo "decide_10ps_ps = $&decide_10ps_ps"
@@ -118,8 +118,8 @@ echo "cell_slow1_ps = $&cell_slow1_ps"
 echo "cell_fast1_ps = $&cell_fast1_ps"
 echo "window_ps = $&window_ps"
 echo "cell_slow2_ps = $&cell_slow2_ps"
-echo "stage2_ps = $&stage2_ps"
-echo "stage3_to_4_ps = $&stage3_to_4_ps"
+echo "stage3_ps = $&stage3_ps"
+echo "stage4_ps = $&stage4_ps"
 echo "done_after_l_ps = $&done_after_l_ps"
 .endc
 .end

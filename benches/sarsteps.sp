@@ -135,16 +135,24 @@ while q_k < 7
     let q_runs = q_runs + 1
     meas tran q_d when v(done)=0.6 rise=1
     if q_runs = 1
-      let q_stop = q_d + 0.25e-9 + (500e-12 - q_mid)
+      let q_stop = q_d + 0.5e-9 + (500e-12 - q_mid)
     end
-    if q_d > q_latest
-      let q_latest = q_d
-    end
-    * read at the end of the run, at least 0.2 ns after done
+    * read at the end of the run, at least 0.2 ns after done; a decision slowed by a
+    * small input gets one longer run before it counts as a failure
     let q_read = q_stop - 20e-12
+    if q_d > (q_read - 0.2e-9)
+      let q_stop = q_d + 0.6e-9
+      let q_read = q_stop - 20e-12
+      tran $&q_dt $&q_stop
+      let q_runs = q_runs + 1
+      meas tran q_d when v(done)=0.6 rise=1
+    end
     if q_d > (q_read - 0.2e-9)
       echo "sarsteps: done at $&q_d s, too late to read the decisions at r = $&q_mid s"
       let q_err = q_err + 1
+    end
+    if q_d > q_latest
+      let q_latest = q_d
     end
     let q_v = vecmax(v(vdd))
     meas tran q_b3 find v(s3) at=$&q_read

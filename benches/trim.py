@@ -38,12 +38,12 @@ def vtc_span(trim, ctrim):
     switch = edge(start + 4) - 2e-9
     release = edge(start - 1) + 2.6e-9
     folder = WORK / "trim"
-    ic, ibias = bias_ic(trim, ctrim, folder)
+    ic, held = bias_ic(trim, ctrim, folder)
     reads = {"p1": start + 2, "p2": start + 3, "m1": start + 5, "m2": start + 6}
     measures = "".join(
         f"meas tran q_{side}{key} when v(xcore.{side})={VDD / 2} rise=1 from={edge(k):.4e} to={edge(k + 1):.4e}\n"
         for key, k in reads.items() for side in ("p", "n"))
-    body = supplies(ibias) + trims(trim, ctrim) + clock() + f"""vip sp 0 pwl(0 {VCM + 0.15} {switch:.4e} {VCM + 0.15} {switch + 50e-12:.4e} {VCM - 0.15})
+    body = supplies(held) + trims(trim, ctrim) + clock() + f"""vip sp 0 pwl(0 {VCM + 0.15} {switch:.4e} {VCM + 0.15} {switch + 50e-12:.4e} {VCM - 0.15})
 vin sn 0 pwl(0 {VCM - 0.15} {switch:.4e} {VCM - 0.15} {switch + 50e-12:.4e} {VCM + 0.15})
 rp sp vinp 100
 rn sn vinn 100

@@ -1,7 +1,8 @@
 .subckt bias ibias pd_a trim3 trim2 trim1 trim0 ctrim2 ctrim1 ctrim0 vbn_ramp vcas vbn_sdt vbn_crs vdd vss
 
-xi1 pd_b pd_a vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xi2 pd_b pd_a vss vss sg13_lv_nmos w=0.3u l=0.13u
+* Every branch stays on in power-down (3.9 uA with ibias at ff), so release moves no
+* line and wake-up never waits for the bias; pd_a is not used here. The loads of the lines,
+* the vtc sinks and the SDT legs, draw nothing in power-down.
 
 * reference diode, 50 units of 40 nA, on in power-down
 xm0 ibias ibias vss vss sg13_lv_nmos w=0.3u l=4u m=50
@@ -27,30 +28,35 @@ xst2 vbn_crs ctrim2 dt2 vdd sg13_lv_pmos w=0.3u l=1u             $ long, for lea
 xcd vbn_crs vss bias_stack
 xcc2 vbn_crs vss cap_cmim w=36.5u l=36.5u                 $ 2 pF
 
-* ramp legs on ibias: 4 always on, 10 switched, binary trim 1 to 8 units
-xrk vbp_r ibias vss vss sg13_lv_nmos w=0.3u l=4u m=4      $ keeps vbp_r at its working density
+* ramp legs on ibias: 14 fixed, binary trim 1 to 8 units. They and the PMOS diode stay on in
+* power-down (under 1.2 uA), so ibias and vbp_r never move at release.
+xrk vbp_r ibias vss vss sg13_lv_nmos w=0.3u l=4u m=4
 xrf drf ibias vss vss sg13_lv_nmos w=0.3u l=4u m=10
 xr0 dr0 ibias vss vss sg13_lv_nmos w=0.3u l=4u m=1
 xr1 dr1 ibias vss vss sg13_lv_nmos w=0.3u l=4u m=2
 xr2 dr2 ibias vss vss sg13_lv_nmos w=0.3u l=4u m=4
 xr3 dr3 ibias vss vss sg13_lv_nmos w=0.3u l=4u m=8
-xtf sr pd_b drf vss sg13_lv_nmos w=1.0u l=0.13u
-xt0 sr trim0 dr0 vss sg13_lv_nmos w=0.3u l=0.13u
-xt1 sr trim1 dr1 vss sg13_lv_nmos w=0.3u l=0.13u
-xt2 sr trim2 dr2 vss sg13_lv_nmos w=0.4u l=0.13u
-xt3 sr trim3 dr3 vss sg13_lv_nmos w=0.8u l=0.13u
-xts vbp_r pd_b sr vss sg13_lv_nmos w=1u l=0.13u
-xrpa vbp_r vbp_r vdd vdd sg13_lv_pmos w=0.5u l=0.5u        $ 160 nA keeper part of the diode
-xrpb sb vbp_r vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=4       $ the rest, joined on release
-xrsb vbp_r pd_a sb vdd sg13_lv_pmos w=0.5u l=0.13u
-xrm dm vbp_r vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=21       $ 1:4.2
-xrms vbn_ramp pd_a dm vdd sg13_lv_pmos w=2u l=0.13u
-xrd vbn_ramp vbn_ramp vss vss sg13_lv_nmos w=0.165u l=0.5u $ 1/16 of a sink
-xrz vbn_ramp pd_a vss vss sg13_lv_nmos w=0.3u l=0.13u
-xrc dc vbp_r vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=5        $ 1:1
-xrcs vcas pd_a dc vdd sg13_lv_pmos w=1u l=0.13u
-xcc vcas vcas vss vss sg13_lv_nmos w=0.15u l=8u
-xcz vcas pd_a vss vss sg13_lv_nmos w=0.3u l=0.13u
+xtf vbp_r vdd drf vss sg13_lv_nmos w=1.0u l=0.13u        $ matches the trim switches' drop
+xt0 vbp_r trim0 dr0 vss sg13_lv_nmos w=0.3u l=0.13u
+xt1 vbp_r trim1 dr1 vss sg13_lv_nmos w=0.3u l=0.13u
+xt2 vbp_r trim2 dr2 vss sg13_lv_nmos w=0.4u l=0.13u
+xt3 vbp_r trim3 dr3 vss sg13_lv_nmos w=0.8u l=0.13u
+xrp vbp_r vbp_r vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=5
+* ramp line: on in power-down too, at a fifth of the reference current into 21 sink units
+* in series (one unit at 4.2 times it before), so that release moves neither vbp_r nor the line
+xrm vbn_ramp vbp_r vdd vdd sg13_lv_pmos w=0.5u l=0.5u      $ 1:5
+xrd1 vbn_ramp vbn_ramp rd1 vss bias_sink7
+xrd2 rd1 vbn_ramp rd2 vss bias_sink7
+xrd3 rd2 vbn_ramp vss vss bias_sink7
+xcr vbn_ramp vss cap_cmim w=18u l=18u                      $ 0.5 pF against the sinks' kicks
+xrc dc vbp_r vdd vdd sg13_lv_pmos w=0.5u l=0.5u            $ 1:5
+xrcs vcas vss dc vdd sg13_lv_pmos w=1u l=0.13u            $ always on: 45 fF at 1 uA would take 40 ns
+xcc1 vcas vcas cc1 vss sg13_lv_nmos w=0.15u l=8u           $ five in series at a fifth of the current
+xcc2 cc1 vcas cc2 vss sg13_lv_nmos w=0.15u l=8u
+xcc3 cc2 vcas cc3 vss sg13_lv_nmos w=0.15u l=8u
+xcc4 cc3 vcas cc4 vss sg13_lv_nmos w=0.15u l=8u
+xcc5 cc4 vcas vss vss sg13_lv_nmos w=0.15u l=8u
+xcv vcas vss cap_cmim w=18u l=18u                         $ 0.5 pF
 .ends bias
 
 * 32 line units in series carry what one unit carries at the same gate, divided by 32
@@ -71,3 +77,14 @@ xm6 n5 g n6 b sg13_lv_nmos w=0.5u l=1u
 xm7 n6 g n7 b sg13_lv_nmos w=0.5u l=1u
 xm8 n7 g s b sg13_lv_nmos w=0.5u l=1u
 .ends bias_stack8
+
+* seven sink units in series, each 1/16 of a vtc sink
+.subckt bias_sink7 d g s b
+xm1 d g n1 b sg13_lv_nmos w=0.165u l=0.5u
+xm2 n1 g n2 b sg13_lv_nmos w=0.165u l=0.5u
+xm3 n2 g n3 b sg13_lv_nmos w=0.165u l=0.5u
+xm4 n3 g n4 b sg13_lv_nmos w=0.165u l=0.5u
+xm5 n4 g n5 b sg13_lv_nmos w=0.165u l=0.5u
+xm6 n5 g n6 b sg13_lv_nmos w=0.165u l=0.5u
+xm7 n6 g s b sg13_lv_nmos w=0.165u l=0.5u
+.ends bias_sink7

@@ -6,8 +6,11 @@
 .subckt sequencer clk pd pd_a rst_force p n done t2 t1 t0 s3 s2 s1 s0
 + clk_g trk ramp rst_e clamp rstb_c rstb capclk therm2 therm1 therm0 sar3 sar2 sar1 sar0 vdd vss
 
-* clock stop on the pin, one gate driven by the raw pd
-xpc1 ck_b clk  vdd vdd sg13_lv_pmos w=2u l=0.13u
+* clock stop on the pin: the first gate is a NOR2 with the raw pd, so in power-down no node
+* that the supply charges follows the running clock (an inverter there drew 2.6 uA at ff)
+xpc0 cg0  pd   vdd vdd sg13_lv_pmos w=4u l=0.13u       ; ck_b = NOR2 (clk, pd)
+xpc1 ck_b clk  cg0 vdd sg13_lv_pmos w=4u l=0.13u
+xnc0 ck_b pd   vss vss sg13_lv_nmos w=1u l=0.13u
 xnc1 ck_b clk  vss vss sg13_lv_nmos w=1u l=0.13u
 xpc2 cg1  pd   vdd vdd sg13_lv_pmos w=4u l=0.13u       ; NOR2 (ck_b, pd), the sampling edge on the inner device
 xpc3 clk_g ck_b cg1 vdd sg13_lv_pmos w=4u l=0.13u
