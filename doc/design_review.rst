@@ -91,3 +91,71 @@ has not been made says so. Figures come from the schematic unless they say other
      - (second review, case 3) The coarse mismatch row omitted the five delays D, which are part of every coarse step.
      - coarsesteps measures each step from p and n to e and l, as the jump of the residue at the flash threshold, with every device of coarse and residue_sel drawing its own mismatch.
      - coarsesteps at tt, nominal: 401.3, 409.4 and 401.0 ps from p and n to e and l, residue within 4 ps of zero at each threshold. The mismatch run and the model are pending.
+
+Review of the first transistor cut
+----------------------------------
+
+A reading of the first transistor cut's netlists, benches, configuration and CI logs found
+F1 to F10. The table gives each finding, what the second cut does about it and the run that
+shows the result now. Figures are from the schematic, nominal, from hand runs of the bench
+named with ``signoff sim`` at the corner given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 24 34
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Run and result now
+   * - F1
+     - serious
+     - The trim search bisected each threshold in a window centred on its nominal value and never checked that both outcomes were seen; at ss a threshold sat on its window's edge.
+     - benches/trim.py runs the step decks themselves; every threshold is bisected over a window that covers the whole trim range, and the run fails when a result lies within one step of its window's edge. sarsteps and coarsesteps do the same.
+     - conv's trim search at tt prints each threshold with its bracket (SAR 207.1 ps in [206.7, 207.5] of a 120 to 320 ps window; coarse -403.8, 3.8 and 411.3 ps in 480 ps windows) and chose trim 11, ctrim 5. Not run at ss and ff.
+   * - F2
+     - serious
+     - The pending list carried a catch-all row that hid the regressions of met rows.
+     - signoff/pending holds exact rows only, each with its reason.
+     - The pending list of this commit.
+   * - F3
+     - serious
+     - wake started from the powered-up operating point, used trim 7 at every corner and took the settled code from its own end; held lines droop to the ground after a long sleep.
+     - The bias block stays on in power-down (3.9 uA with ibias at ff), so no line moves at release. wake starts from the power-down operating point, takes the trim from conv's search, the settled code from a run with pd low throughout, and runs 155 ns after release.
+     - bias_trim at tt, ss and ff: no line leaves 1% of its final current after release. wake at tt: see the README.
+   * - F4
+     - serious
+     - Nothing held the capture margin to the next clock edge.
+     - conv prints capture_margin_ns and done_latest_ns; project rows hold them at every corner. The sequencer does not yet close the capture window before the edge.
+     - conv at tt: see the README; the rows are pending.
+   * - F5
+     - serious
+     - sarsteps measured the all-ones path only.
+     - sarsteps bisects seven thresholds, both decision paths of every stage, and prints each path's steps; project rows hold the second path.
+     - sarsteps at tt: 207.1, 103.0, 51.3 and 25.4 ps on the first path, 105.1, 52.3 and 25.4 ps on the second.
+   * - F6
+     - serious
+     - The coarse line had other legs on another line than the SAR, and at ff its step was 17.5 SAR LSBs.
+     - Every SDT cell carries 5 um of legs at L 1 um; a slower cell connects fewer of them (sdt_leg_drain.md). The coarse and residue cells run on a copy of the SAR line scaled by ctrim, built from the same units.
+     - conv at tt: coarse step 415.3 ps for a SAR LSB of 25.89 ps (16.04). coarsesteps at ss: 462, 446 and 447 ps, against a first SAR threshold of 211.7 ps (sar_timing, ss), about 16.9 LSBs, outside ctrim's range; open.
+   * - F7
+     - serious
+     - done came 4.05 to 4.99 ns after the edge; each decision slowed the side that arrived first, so every window also covered the residue.
+     - Stage 2 starts without its legs and decision 1 adds them on the later side before its window ends; stages 3 and 4 run every way at once, so only one window remains. The comparator is an arm-gated NAND2 latch.
+     - sar_timing: decisions in 134, 223 and 330 ps at tt and 233, 459 and 605 ps at ss for 10, 1 and 0.15 ps; leg margin 107, 18 and -90 ps at tt. conv at tt: see the README. The comparator and done rows are pending.
+   * - F8
+     - fatal
+     - conv never finished within its time limit in CI.
+     - Four segments of sixteen conversions from the operating point, the bias nodes held for the first 2 ns, and the time step from the convergence check (time_step.md).
+     - A segment of the second cut still takes about 20 CPU-minutes at tt, so conv costs about 110 CPU-minutes a corner against 40 (bench_cpu.md); open.
+   * - F9
+     - serious
+     - One segment drew 1.19 mW before the logic.
+     - Fewer, leaner cells: one cell a tap, one window, no residue cells but the 400 ps pair.
+     - conv at tt: see the README; the row is pending.
+   * - F10
+     - fatal
+     - The coarse taps were twice their length at the first conversion and shrank over the record.
+     - The delay-leg lines are fed from stacks of their own units that stay on in power-down, and the bench holds the bias block's slow nodes for the first 2 ns, because uic starts the transistor charges at zero and pulled the lines 50 mV low (conv_line_start.md).
+     - conv at tt prints the tap delays of the first and last conversion of the record: see the README.

@@ -20,30 +20,33 @@ Jontra is a 6-bit, 200 MS/s two-step time-domain ADC in IHP SG13G2, built from 1
 
 ## Results
 
-Every figure comes from the schematic (no block is drawn yet) and from hand runs of the benches named, at tt unless it says otherwise; `signoff run signoff/jontra.toml` remakes them all, and `signoff/pending` lists what is not met.
+Every figure comes from the schematic (no block is drawn yet), nominal, from hand runs of the bench named with `signoff sim` at the corner given; `signoff run signoff/jontra.toml` remakes them all, and `signoff/pending` lists what is not met.
 
 | Row of the specification | Limit | Figure now | Run |
 |---|---|---|---|
-| SNDR at typical | at least 33 dB | not measured: some conversions of the sine end after the next clock edge | conv, tt |
-| SNDR at every corner | at least 31 dB | not measured | conv |
-| Power at typical | at most 1 mW | not measured in a complete run | conv, tt |
-| Wake-up | at most 50 ns | 32.4 ns at tt, 17.4 ns at ff (worst of two clock phases); no valid code at ss | wake, in the closing CI run |
-| Power-down current at ff | at most 10 uA | 7.97 uA (entered mid-ramp; 7.85 mid-TDC, 7.91 tracking) | pdcur, ff, in the closing CI run |
-| SDT step mismatch, extracted | sigma at most 3 ps | core not drawn | sarsteps |
-| Coarse step mismatch | sigma at most 3 ps | not run with mismatch yet | coarsesteps |
+| SNDR at typical | at least 33 dB | 33.4 dB (trim 11, ctrim 5; HD2 -40.5 dBc) | conv, tt |
+| SNDR at every corner | at least 31 dB | not met at ss, where the TDC does not finish within the period; ff not run | conv |
+| Power at typical | at most 1 mW | 1.29 mW (1.13 analog with ibias, 0.16 logic) | conv, tt |
+| Wake-up | at most 50 ns | WAKE_FIGURE | wake, tt |
+| Power-down current at ff | at most 10 uA | 8.98 uA (entered mid-ramp; 8.74 mid-TDC, 8.73 tracking) | pdcur, ff |
+| SDT step mismatch, extracted | sigma at most 3 ps | core not drawn; 3.8 to 6.7 ps estimated on the schematic | sarsteps |
+| Coarse step mismatch | sigma at most 3 ps | about 10 ps estimated, not run with mismatch | coarsesteps |
 | DNL, INL from the model | 0.5, 0.75 LSB | model not built | model |
 
 | Block figure | Value | Run |
 |---|---|---|
-| SAR steps, nominal | 199.8, 97.8, 48.8, 24.7 ps (200, 100, 50, 25) | sarsteps, tt |
-| Coarse steps, nominal, p and n to e and l | 401.3, 409.4, 401.0 ps at ctrim 3 | coarsesteps, tt |
-| Flash decision, 10 / 1 / 0.15 ps input | 170, 249, 292 ps | flash_timing, tt |
-| HD3 of dt, 97 MHz full scale | -50.8 dBc tt, -37.5 ss, -62.2 ff | vtc_hd3 |
-| First edge after the ramp starts, trim 15 | 378 ps tt, 415 ss, 422 ff (at least 150) | vtc_first_edge |
-| Trim search at tt | trim 7, ctrim 2, SAR LSB 24.98 ps | conv, tt |
-| done after the clock edge, sine | 4.05 to 4.99 ns (plan 3.8 ns) | conv, tt |
+| SAR steps, both decision paths | 207.1, 103.0, 51.3, 25.4 ps; 105.1, 52.3, 25.4 ps | conv's trim search (sarsteps deck), tt |
+| Coarse steps, p and n to e and l | 410.8, 404.0, 406.2 ps at ctrim 3; 415.3 ps mean at ctrim 5, 16.04 SAR LSBs | conv's trim search (coarsesteps deck), tt |
+| Coarse steps at ss | 462, 446, 447 ps at ctrim 3, about 16.9 SAR LSBs, outside ctrim's range | coarsesteps, ss |
+| Comparator decision, 10 / 1 / 0.15 ps input | 134, 223, 330 ps at tt; 233, 459, 605 ps at ss | sar_timing |
+| Leg margin of decision 1, 10 / 1 / 0.15 ps | 107, 18, -90 ps at tt; 156, -71, -217 ps at ss | sar_timing |
+| SAR core, later residue edge to done | 1.57 ns at tt, 2.38 ns at ss (residue 100 ps) | sar_timing |
+| done and capture clock after the edge, sine | latest done 4.42 ns, capture margin 0.23 ns (budget 3.3 and 0.35) | conv, tt |
+| Coarse taps, first to last conversion of the record | +0.6, +1.4, +1.0% (n+400, p+400, p+800) | conv, tt |
+| DC check, +0.3 V and -0.3 V | codes 55 and 10 (ideal 56 and 8) | conv, tt |
+| Bias block in power-down, with ibias | 3.6 to 3.9 uA; no line moves at release | bias_trim, tt, ss, ff |
 
-The converter converts on transistors at tt, but its TDC is too slow for the period, and that, not the accuracy of its steps, is what holds the SNDR row open (doc/notes/tdc_latency.md). The design review with the run behind each finding is in `doc/design_review.rst`.
+The converter now fits its conversions within the period at tt and meets the typical SNDR row, but its done comes 1.1 ns later than the timing budget, and at ss the SAR TDC does not finish within the period, because the time comparator's regeneration slows by about five times there (doc/notes/tcomp_decision_time.md). Power, the step mismatch and CI's running time are the other open items; doc/design_review.rst has the run behind each finding of both reviews.
 
 ## Setting up and running
 
@@ -72,8 +75,8 @@ The benches run from the project's root and need Python with numpy and scipy (th
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one hand-written subcircuit a file; `jontra_core.spice` wires the blocks |
-| `benches/` | plain ngspice decks, and the command benches conv, wake and pdcur in Python |
+| `spice/` | one hand-written subcircuit a block; `cells.spice` holds the gates and cells that repeat (SDT cell, time comparator, window and delay chains); `jontra_core.spice` wires the blocks |
+| `benches/` | plain ngspice decks, and the command benches conv, wake and pdcur in Python, with the trim search they share in `trim.py` |
 | `rtl/`, `syn/` | jontra_ctrl and its Yosys synthesis to the kit's cells |
 | `jontra_meas/` | spectrum, sine histogram, records and ngspice helpers, with tests in `tests/` |
 | `signoff/` | the configuration, the locked limits and the list of open items |
