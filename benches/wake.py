@@ -53,7 +53,8 @@ let q_d{i} = abs(q_b{i} - q_a{i}) * 1e3
 echo "drift{i}_mv = $&q_d{i}"
 """ for i, node in enumerate(lines))
     waves = {"codes": CODE_WAVES, "taps": TAP_WAVES}
-    log = run(converter_deck(name, INPUTS, trim, ctrim, stop, waves, drift, logic=rtl_logic(pd), ic=ic),
+    log = run(converter_deck(name, INPUTS, trim, ctrim, stop, waves, drift, logic=rtl_logic(pd), ic=ic,
+                             save=("i(vdd)", "i(vib)", *lines)),
               WORK / name, name)
     drifts = values(log, [f"drift{i}_mv" for i in range(len(lines))], name)
     edges = list(range(RELEASE_EDGE, last + 1))
