@@ -38,9 +38,9 @@ Every figure comes from the schematic (no block is drawn yet), nominal, from han
 | SAR steps, both decision paths | 207.1, 103.0, 51.3, 25.4 ps; 105.1, 52.3, 25.4 ps | conv's trim search (sarsteps deck), tt |
 | Coarse steps, p and n to e and l | 410.8, 404.0, 406.2 ps at ctrim 3; 415.3 ps mean at ctrim 5, 16.04 SAR LSBs | conv's trim search (coarsesteps deck), tt |
 | Coarse steps at ss | 462, 446, 447 ps at ctrim 3, about 16.9 SAR LSBs, outside ctrim's range | coarsesteps, ss |
-| Comparator decision, 10 / 1 / 0.15 ps input | 134, 223, 330 ps at tt; 233, 459, 605 ps at ss | sar_timing |
-| Leg margin of decision 1, 10 / 1 / 0.15 ps | 107, 18, -90 ps at tt; 156, -71, -217 ps at ss | sar_timing |
-| SAR core, later residue edge to done | 1.57 ns at tt, 2.38 ns at ss (residue 100 ps) | sar_timing |
+| Comparator decision, 10 / 1 / 0.15 ps input | 134, 223, 330 ps at tt; 233, 459, 605 ps at ss; 93, 127, 150 ps at ff | sar_timing |
+| Leg margin of decision 1, 10 / 1 / 0.15 ps | 107, 18, -90 ps at tt; 156, -71, -217 ps at ss; 80, 45, 22 ps at ff | sar_timing |
+| SAR core, later residue edge to done | 1.57 ns at tt, 2.38 ns at ss, 1.16 ns at ff (residue 100 ps) | sar_timing |
 | done and capture clock after the edge, sine | latest done 4.42 ns, capture margin 0.23 ns (budget 3.3 and 0.35) | conv, tt |
 | Coarse taps, first to last conversion of the record | +0.6, +1.4, +1.0% (n+400, p+400, p+800) | conv, tt |
 | DC check, +0.3 V and -0.3 V | codes 55 and 10 (ideal 56 and 8) | conv, tt |
