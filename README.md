@@ -25,7 +25,7 @@ Every figure comes from the schematic (no block is drawn yet), nominal, from han
 | Row of the specification | Limit | Figure now | Run |
 |---|---|---|---|
 | SNDR at typical | at least 33 dB | 33.4 dB (trim 11, ctrim 5; HD2 -40.5 dBc) | conv, tt |
-| SNDR at every corner | at least 31 dB | not met at ss, where the TDC does not finish within the period; ff not run | conv |
+| SNDR at every corner | at least 31 dB | 33.4 dB at tt; conv stops in its trim search at ss (a SAR decision later than the step deck's read point) and at ff (ctrim out of range) | conv, tt, ss, ff |
 | Power at typical | at most 1 mW | 1.29 mW (1.13 analog with ibias, 0.16 logic) | conv, tt |
 | Wake-up | at most 50 ns | WAKE_FIGURE | wake, tt |
 | Power-down current at ff | at most 10 uA | 8.98 uA (entered mid-ramp; 8.74 mid-TDC, 8.73 tracking) | pdcur, ff |
@@ -46,7 +46,7 @@ Every figure comes from the schematic (no block is drawn yet), nominal, from han
 | DC check, +0.3 V and -0.3 V | codes 55 and 10 (ideal 56 and 8) | conv, tt |
 | Bias block in power-down, with ibias | 3.6 to 3.9 uA; no line moves at release | bias_trim, tt, ss, ff |
 
-The converter now fits its conversions within the period at tt and meets the typical SNDR row, but its done comes 1.1 ns later than the timing budget, and at ss the SAR TDC does not finish within the period, because the time comparator's regeneration slows by about five times there (doc/notes/tcomp_decision_time.md). Power, the step mismatch and CI's running time are the other open items; doc/design_review.rst has the run behind each finding of both reviews.
+The converter now fits its conversions within the period at tt and meets the typical SNDR row, but its done comes 1.1 ns later than the timing budget. At ss the time comparator's regeneration slows by about five times (doc/notes/tcomp_decision_time.md) and the SAR core needs 2.4 ns, and at ss and ff the coarse step leaves ctrim's range against the SAR LSB, so conv's trim search stops at both. Power, the step mismatch and CI's running time are the other open items; doc/design_review.rst has the run behind each finding of both reviews.
 
 ## Setting up and running
 
