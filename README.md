@@ -27,7 +27,7 @@ Every figure comes from the schematic (no block is drawn yet), nominal, from han
 | SNDR at typical | at least 33 dB | 33.4 dB (trim 11, ctrim 5; HD2 -40.5 dBc) | conv, tt |
 | SNDR at every corner | at least 31 dB | 33.4 dB at tt; conv stops in its trim search at ss (a SAR decision later than the step deck's read point) and at ff (ctrim out of range) | conv, tt, ss, ff |
 | Power at typical | at most 1 mW | 1.29 mW (1.13 analog with ibias, 0.16 logic) | conv, tt |
-| Wake-up | at most 50 ns | not measured this session: the run at tt had not ended when the session stopped; the bias lines no longer move at release (bias_trim) | wake, tt |
+| Wake-up | at most 50 ns | 14.7 ns at tt for a release 0.3 ns after an edge (settled code 47), but the run fails its own check: a line moved 1.93 mV in the 5 ns before release (limit 1 mV), since the lines fed with 100 nA have not settled from the bench start | wake, tt |
 | Power-down current at ff | at most 10 uA | 8.98 uA (entered mid-ramp; 8.74 mid-TDC, 8.73 tracking) | pdcur, ff |
 | SDT step mismatch, extracted | sigma at most 3 ps | core not drawn; 3.8 to 6.7 ps estimated on the schematic | sarsteps |
 | Coarse step mismatch | sigma at most 3 ps | about 10 ps estimated, not run with mismatch | coarsesteps |
