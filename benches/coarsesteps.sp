@@ -1,5 +1,5 @@
 Coarse steps: residue jump at each flash threshold, from p and n to e and l
-* dt = tp - tn; each comparator threshold is found by bisection on dt, then the residue
+* dt = tp - tn; each comparator threshold is found by a search on dt, then the residue
 * l - e is timed 1.5 ps beyond each end of its bracket; a step is the jump less the probes'
 * spacing (the residue follows dt one to one), so D and the mux are included
 vdd vdd 0 {vdd}
@@ -37,9 +37,14 @@ xll ll l vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xnl ll l 0 0 sg13_lv_nmos w=1.5u l=0.13u
 .control
 set num_threads=1
+* every run starts from the same operating point (the edges come after it); the first Newton
+* attempt misses it and gmin stepping finds it, so start with gmin stepping
+option noopiter
 * thresholds at -400, 0 and +400 ps, judged by c0, c1 and c2; windows 0.4 to 1.6 times
 * -400 and +400 ps, and +-240 ps about 0, which cover the coarse line over corners and ctrim.
-* The bisection stops at 7.5 ps: the probes need only the side of the threshold.
+* Each window is a grid of 64 cells of 7.5 ps: the probes need only the side of the threshold.
+* A search starts at the middle cell, steps out by one cell, doubling, until it has seen both
+* decisions, then halves its bracket down to one cell.
 let q_thr = vector(3)
 let q_lo = vector(3)
 let q_hi = vector(3)
@@ -55,113 +60,227 @@ let q_wlo[1] = -240e-12
 let q_whi[1] = 240e-12
 let q_wlo[2] = 160e-12
 let q_whi[2] = 640e-12
-let q_n = 6
+let q_m = 64
+let q_cell = 7.5e-12
 * the slow middle nodes need 5 ps, as in sarsteps (doc/notes/step_bench_time_step.md)
 let q_dt = 5e-12
-* the first run (dt -400 ps) is long enough for ss; later runs stop after the latest residue
-* edge, p+800 just below -400 ps, with 0.2 ns to spare: 0.4 ns after the first run's l if
-* that was in bin 0, 0.8 ns if in bin 1
-let q_stop = 4e-9
+* A search run reads the comparator it judges 0.15 ns after it has decided; the probes, and
+* the first run, read 0.2 ns after the residue's late edge l. A run stops at q_cap without its
+* event, and then gets one longer run to q_cap2. The first run's q_cap is long enough for ss;
+* later ones are 1.5 ns after its l.
+let q_cap = 4e-9
+let q_cap2 = 6e-9
 let q_runs = 0
 let q_err = 0
 let q_x = 0
 let q_v = 0
-let q_a = 0.6
-let q_b = 0.6
+let q_a = 0
+let q_b = 0
 let q_read = 0
-* a failed measure leaves the value made here, so each one is set to fail its check
-let q_te = 1
-let q_tl = 1
+let q_te = 0
+let q_tl = 0
+let q_y = 0
+let q_vs = @vdd[dc]
+let q_dp = 0
+let q_dn = 0
+let q_t1 = 0
+let q_s = 0
+let q_wait = 0
 let q_k = 0
 let q_i = 0
+let q_j = 0
+let q_p = 0
+let q_ilo = 0
+let q_ihi = 0
+let q_lop = 0
+let q_hip = 0
+let q_gap = 0
+let q_probe = 0
 let q_bad = 0
 * loop variables live in the first plot: a vector made after a tran is lost at the next one
 while q_k < 3
-  let q_lo[q_k] = q_wlo[q_k]
-  let q_hi[q_k] = q_whi[q_k]
+  let q_ilo = 0
+  let q_ihi = q_m
+  let q_lop = 0
+  let q_hip = 0
+  let q_gap = 1
+  let q_p = q_m / 2
   let q_i = 0
-  * q_n bisection runs, then a probe below and one above
-  while q_i < q_n + 2
-    if q_i < q_n
-      let q_x = (q_lo[q_k] + q_hi[q_k]) / 2
+  let q_probe = 0
+  * the search, then a probe below and one above
+  while q_probe < 3
+    if q_ihi - q_ilo < 1.5
+      let q_probe = q_probe + 1
     end
-    if q_i = q_n
-      let q_x = q_lo[q_k] - 1.5e-12
+    if q_probe = 0
+      if q_i > 0
+        if q_lop * q_hip > 0
+          let q_p = floor((q_ilo + q_ihi) / 2)
+        else
+          if q_hip = 0
+            let q_p = q_ilo + q_gap
+          else
+            let q_p = q_ihi - q_gap
+          end
+          let q_gap = 2 * q_gap
+          if q_p > q_ihi - 1
+            let q_p = floor((q_ilo + q_ihi) / 2)
+          end
+          if q_p < q_ilo + 1
+            let q_p = floor((q_ilo + q_ihi) / 2)
+          end
+        end
+      end
+      let q_x = q_wlo[q_k] + q_p * q_cell
+    end
+    if q_probe = 1
+      let q_x = q_wlo[q_k] + q_ilo * q_cell - 1.5e-12
       let q_xb[q_k] = q_x
     end
-    if q_i = q_n + 1
-      let q_x = q_hi[q_k] + 1.5e-12
+    if q_probe = 2
+      let q_x = q_wlo[q_k] + q_ihi * q_cell + 1.5e-12
       let q_xa[q_k] = q_x
     end
-    alterparam dt = $&q_x
-    reset
-    tran $&q_dt $&q_stop
-    let q_runs = q_runs + 1
-    let q_v = vecmax(v(vdd))
-    meas tran q_tl when v(l)=0.6 rise=1
-    meas tran q_te when v(e)=0.6 rise=1
-    let q_read = q_stop - 20e-12
-    if q_runs = 1
-      meas tran q_a find v(c0a) at=$&q_read
-      let q_stop = q_tl + 0.4e-9 + (0.4e-9 * (q_a gt (0.5 * q_v)))
-      let q_read = q_stop - 20e-12
-    end
-    if q_tl > (q_read - 0.2e-9)
-      echo "coarsesteps: residue edge at $&q_tl s, too late to read at dt = $&q_x s"
-      let q_err = q_err + 1
-    end
-    if q_te > q_stop
-      echo "coarsesteps: no early residue edge at dt = $&q_x s"
-      let q_err = q_err + 1
-    end
-    if q_k = 0
-      meas tran q_a find v(c0a) at=$&q_read
-      meas tran q_b find v(c0b) at=$&q_read
-    end
-    if q_k = 1
-      meas tran q_a find v(c1a) at=$&q_read
-      meas tran q_b find v(c1b) at=$&q_read
-    end
-    if q_k = 2
-      meas tran q_a find v(c2a) at=$&q_read
-      meas tran q_b find v(c2b) at=$&q_read
-    end
-    * decided: one output high, the other low
-    let q_bad = abs(q_a - q_b) lt (0.8 * q_v)
-    if q_bad = 1
-      echo "coarsesteps: comparator $&q_k undecided at dt = $&q_x s"
-      let q_err = q_err + 1
-    end
-    let q_a = q_a gt (0.5 * q_v)
-    if q_i < q_n
-      if q_a = 1
-        let q_hi[q_k] = q_x
+    if q_probe < 3
+      let q_dp = 0.45e-9 + q_x / 2
+      let q_dn = 0.45e-9 - q_x / 2
+      * alter, not alterparam: the reset that alterparam needs loads the circuit again
+      alter @vp[pulse] = [ 0 $&q_vs $&q_dp 40p 40p 8n 16n ]
+      alter @vn[pulse] = [ 0 $&q_vs $&q_dn 40p 40p 8n 16n ]
+      let q_wait = 0
+      if q_probe > 0
+        let q_wait = 1
+      end
+      if q_k + q_i = 0
+        let q_wait = 1
+      end
+      * the event awaited: l, or either output of the judged comparator
+      set q_n1 = l
+      set q_n2 = l
+      if q_wait = 0
+        if q_k = 0
+          set q_n1 = c0a
+          set q_n2 = c0b
+        end
+        if q_k = 1
+          set q_n1 = c1a
+          set q_n2 = c1b
+        end
+        if q_k = 2
+          set q_n1 = c2a
+          set q_n2 = c2b
+        end
+      end
+      delete all
+      stop when v($q_n1) gt 0.6
+      stop when v($q_n2) gt 0.6
+      stop when time gt $&q_cap
+      tran $&q_dt $&q_cap2
+      let q_runs = q_runs + 1
+      let q_t1 = time[length(time) - 1]
+      if q_t1 > q_cap
+        * late: one longer run
+        delete all
+        stop when v($q_n1) gt 0.6
+        stop when v($q_n2) gt 0.6
+        resume
+        let q_runs = q_runs + 1
+        let q_t1 = time[length(time) - 1]
+      end
+      if q_t1 < q_cap2 - 1e-12
+        let q_s = q_t1 + 0.17e-9
+        if q_wait = 1
+          let q_s = q_t1 + 0.22e-9
+        end
+        delete all
+        stop when time gt $&q_s
+        resume
       else
-        let q_lo[q_k] = q_x
-      end
-    end
-    if q_i = q_n
-      let q_below[q_k] = q_tl - q_te
-      if q_a = 1
-        echo "coarsesteps: the probe below threshold $&q_k is above it"
+        if q_wait = 1
+          echo "coarsesteps: residue edge too late to read at dt = $&q_x s"
+        else
+          echo "coarsesteps: comparator $&q_k undecided at $&q_cap2 s at dt = $&q_x s"
+        end
         let q_err = q_err + 1
       end
-    end
-    if q_i = q_n + 1
-      let q_above[q_k] = q_tl - q_te
-      if q_a = 0
-        echo "coarsesteps: the probe above threshold $&q_k is below it"
+      let q_read = time[length(time) - 1] - 20e-12
+      let q_v = vecmax(v(vdd))
+      if q_wait = 1
+        * both residue edges, where the run has them before its read
+        let q_y = vecmax((v(l) gt 0.6) * (time lt q_read))
+        if q_y > 0.5
+          meas tran q_tl when v(l)=0.6 rise=1
+        else
+          let q_tl = 1
+        end
+        let q_y = vecmax((v(e) gt 0.6) * (time lt q_read))
+        if q_y > 0.5
+          meas tran q_te when v(e)=0.6 rise=1
+        else
+          echo "coarsesteps: no early residue edge at dt = $&q_x s"
+          let q_err = q_err + 1
+          let q_te = 1
+        end
+        if q_k + q_i = 0
+          if q_tl < 1
+            let q_cap = q_tl + 1.5e-9
+            let q_cap2 = q_cap + 2e-9
+          end
+        end
+      end
+      if q_k = 0
+        meas tran q_a find v(c0a) at=$&q_read
+        meas tran q_b find v(c0b) at=$&q_read
+      end
+      if q_k = 1
+        meas tran q_a find v(c1a) at=$&q_read
+        meas tran q_b find v(c1b) at=$&q_read
+      end
+      if q_k = 2
+        meas tran q_a find v(c2a) at=$&q_read
+        meas tran q_b find v(c2b) at=$&q_read
+      end
+      * decided: one output high, the other low
+      if abs(q_a - q_b) < (0.8 * q_v)
+        echo "coarsesteps: comparator $&q_k undecided at dt = $&q_x s"
         let q_err = q_err + 1
       end
+      let q_a = q_a gt (0.5 * q_v)
+      if q_probe = 0
+        if q_a = 1
+          let q_ihi = q_p
+          let q_hip = 1
+        else
+          let q_ilo = q_p
+          let q_lop = 1
+        end
+      end
+      if q_probe = 1
+        let q_below[q_k] = q_tl - q_te
+        if q_a = 1
+          echo "coarsesteps: the probe below threshold $&q_k is above it"
+          let q_err = q_err + 1
+        end
+      end
+      if q_probe = 2
+        let q_above[q_k] = q_tl - q_te
+        if q_a = 0
+          echo "coarsesteps: the probe above threshold $&q_k is below it"
+          let q_err = q_err + 1
+        end
+      end
+      let q_i = q_i + 1
     end
-    let q_i = q_i + 1
   end
+  let q_lo[q_k] = q_wlo[q_k] + q_ilo * q_cell
+  let q_hi[q_k] = q_wlo[q_k] + q_ihi * q_cell
   let q_thr[q_k] = (q_lo[q_k] + q_hi[q_k]) / 2
-  if q_lo[q_k] < q_wlo[q_k] + 1e-15
+  * both decisions seen: no end of the bracket may still be its window's
+  if q_lop = 0
     echo "coarsesteps: threshold $&q_k at the low edge of its window"
     let q_err = q_err + 1
   end
-  if q_hi[q_k] > q_whi[q_k] - 1e-15
+  if q_hip = 0
     echo "coarsesteps: threshold $&q_k at the high edge of its window"
     let q_err = q_err + 1
   end
@@ -198,15 +317,10 @@ echo "threshold3_ps = $&thr3"
 echo "residue_above_threshold1_ps = $&zero1"
 echo "residue_above_threshold2_ps = $&zero2"
 echo "residue_above_threshold3_ps = $&zero3"
+echo "step1_ps = $&step1"
+echo "step2_ps = $&step2"
+echo "step3_ps = $&step3"
 echo "runs = $&q_runs"
-if q_err > 0
-  echo "coarsesteps: $&q_err failed checks; no steps are printed"
-  * an unknown vector is an ngspice error, which voids the run
-  let q_void = q_failed_checks
-else
-  echo "step1_ps = $&step1"
-  echo "step2_ps = $&step2"
-  echo "step3_ps = $&step3"
-end
+echo "failed_checks = $&q_err"
 .endc
 .end

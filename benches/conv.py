@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from converter import (CODE_WAVES, DVDD, FIRST_CONVERSION, HEADER, JOBS, LOGIC, PERIOD, STDCELLS, TAP_WAVES,  # noqa: E402
                        TIMING_WAVES, VCM, VDD, VVP, WORK, bench, converter_deck, current_measures, edge, print_taps,
                        read_code_stream, tap_delays)
-from trim import search  # noqa: E402
+from trim import shared_search  # noqa: E402
 from jontra_meas import records, spectrum  # noqa: E402
 from jontra_meas.edges import first_rising  # noqa: E402
 from jontra_meas.worst import largest, smallest  # noqa: E402
@@ -137,7 +137,7 @@ def ideal_code(volts):
 def main():
     if not VVP.exists() or not LOGIC.exists():
         raise SimulationError("build/logic/jontra_ctrl.vvp and build/syn/jontra_ctrl.spice are built by make first")
-    found = search()
+    found = shared_search()
     found.report()
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         jobs = [pool.submit(segment, index, found.trim, found.ctrim) for index in range(SEGMENTS)]

@@ -46,23 +46,26 @@ def head(title, logic=False):
     return "\n".join(lines) + "\n"
 
 
+# the slow nodes; the operating point must give each of them
 HELD = ("ibias", "xcore.xbias.vbp_d", "xcore.xbias.vbp_r", "xcore.vbn_sdt", "xcore.vbn_crs", "xcore.vbn_ramp", "xcore.vcas")
 
 
 def supplies(held):
-    """Supplies and the bench current; the bias block's slow nodes are held at their
+    """Supplies and the bench current; every node of the bias block is held at its
     operating point for the first 2 ns.
 
     The transients start with uic, and ngspice starts the kit's transistor charges at zero,
     which pulls ibias to about 0.07 V and the delay-leg lines 50 mV low at the first step.
     Those nodes carry tens of nanoamperes and would take microseconds to recover, so bench
-    switches hold them for a moment instead.
+    switches hold them for a moment instead. The stacks' inner nodes are held too: with the
+    lines alone held, the kicked inner nodes moved vcas by 2 mV over the next 15 ns
+    (doc/notes/wake_held_lines.md).
     """
     lines = [f"vdd vdd 0 pwl(0 0 0.5n {VDD})", f"vdvdd dvdd 0 pwl(0 0 0.5n {DVDD})",
              f"vib vddib 0 pwl(0 0 0.5n {VDD})", "iib vddib ibias 2u",
              "vibc ibc 0 pwl(0 1 2n 1 2.05n 0)", ".model ibias_hold sw vt=0.5 vh=0.1 ron=100 roff=1e12"]
-    for index, node in enumerate(HELD):
-        lines.append(f"vhold{index} hold{index} 0 {held[node]:.6f}")
+    for index, (node, volts) in enumerate(sorted(held.items())):
+        lines.append(f"vhold{index} hold{index} 0 {volts:.6f}")
         lines.append(f"shold{index} {node} hold{index} ibc 0 ibias_hold")
     return "\n".join(lines) + "\n"
 
@@ -176,7 +179,7 @@ def bias_ic(trim, ctrim, folder, pd=False):
     if missing:
         raise SimulationError(f"bias operating point: no value for {missing}")
     text = ".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in sorted(found.items())) + "\n"
-    return text, {node: found[node] for node in HELD}
+    return text, found
 
 
 TAPS = ("xcore.tn0", "xcore.tn4", "xcore.tp0", "xcore.tp4", "xcore.tp8")

@@ -1,5 +1,5 @@
 SAR core steps: each step as the shift of the threshold of the comparator that judges it
-* e leads l by the residue r; every threshold is found by bisection on r, on both paths:
+* e leads l by the residue r; every threshold is found by a search on r, on both paths:
 * decisions 1 (all ones) at 200, 300, 350 and 375 ps, and decisions 0 at 200, 100, 50 and
 * 25 ps, which run the l-side legs of stages 2 and 3 and pair b of stage 4
 vdd vdd 0 {vdd}
@@ -36,18 +36,27 @@ cs1 s1 0 3f
 cs0 s0 0 3f
 .control
 set num_threads=1
+* every run starts from the same operating point (the edges come after it); the first Newton
+* attempt misses it and gmin stepping finds it, so start with gmin stepping
+option noopiter
 * thresholds, in order: 200, 300, 350, 375 (decisions 1), 100, 50, 25 (decisions 0)
 * q_bit: decision judged (3 is sar3); q_side: +1 above the threshold before, -1 below
 * windows: the first threshold anywhere the gain trim can match (0.65 to 1.35 of the sink
-* current gives 130 to 310 ps); a later one 0.36 to 1.64 of its step beyond the threshold
-* before, with the steps scaled by the first; each bisection ends within 1 ps
+* current gives 130 to 310 ps); a later one 0.04 to 1.96 of its step beyond the threshold
+* before, with the steps scaled by the first
+* Each window is a grid of q_m cells (0.78 ps, then 1 ps times the first threshold over 200 ps),
+* whose cell is the bracket that each search ends in. A search starts at cell q_ic (200 ps, or
+* the step beyond the threshold before), steps out by q_g cells, doubling, until it has seen
+* both decisions, then halves its bracket down to one cell.
 let q_thr = vector(7)
 let q_lo = vector(7)
 let q_hi = vector(7)
 let q_wlo = vector(7)
 let q_whi = vector(7)
 let q_step = vector(7)
-let q_n = vector(7)
+let q_m = vector(7)
+let q_ic = vector(7)
+let q_g = vector(7)
 let q_bit = vector(7)
 let q_side = vector(7)
 let q_step[1] = 100e-12
@@ -56,13 +65,28 @@ let q_step[3] = 25e-12
 let q_step[4] = 100e-12
 let q_step[5] = 50e-12
 let q_step[6] = 25e-12
-let q_n[0] = 8
-let q_n[1] = 7
-let q_n[2] = 6
-let q_n[3] = 5
-let q_n[4] = 7
-let q_n[5] = 6
-let q_n[6] = 5
+let q_m[0] = 256
+let q_m[1] = 192
+let q_m[2] = 96
+let q_m[3] = 48
+let q_m[4] = 192
+let q_m[5] = 96
+let q_m[6] = 48
+* 199.69 ps, the cell nearest to 200 ps
+let q_ic[0] = 102
+let q_ic[1] = 96
+let q_ic[2] = 48
+let q_ic[3] = 24
+let q_ic[4] = 96
+let q_ic[5] = 48
+let q_ic[6] = 24
+let q_g[0] = 4
+let q_g[1] = 2
+let q_g[2] = 2
+let q_g[3] = 2
+let q_g[4] = 2
+let q_g[5] = 2
+let q_g[6] = 2
 let q_bit[0] = 3
 let q_bit[1] = 2
 let q_bit[2] = 1
@@ -80,20 +104,32 @@ let q_wlo[0] = 120e-12
 let q_whi[0] = 320e-12
 * the slow middle nodes need 5 ps; 20 ps moved thresholds by 3 ps (doc/notes/step_bench_time_step.md)
 let q_dt = 5e-12
-* the first run is long enough for ss; later runs stop 0.25 ns after its done would come
-* for a residue of 500 ps, beyond the last threshold at ss
-let q_stop = 5e-9
+* A run reads its decisions 0.3 ns after the comparator it judges has decided (then 77 ps
+* from decision 3 to sar3, 30 ps from decisions 2 and 1 to theirs at tt; 160 and 100 ps at
+* ss), or 0.2 ns after done: the first run, and those judging decision 0, whose output logic
+* is the longest (120 ps at tt). It stops at q_cap without either, and then gets one longer
+* run to q_cap2. The first run's q_cap is long enough for ss; later ones are 1.5 ns after its
+* done.
+let q_cap = 5e-9
+let q_cap2 = 7e-9
 let q_latest = 0
 let q_err = 0
 let q_runs = 0
 let q_mid = 0
-* a failed measure leaves the value made here, so each one is set to fail its check
-let q_d = 1
-let q_b3 = 0.6
-let q_b2 = 0.6
-let q_b1 = 0.6
-let q_b0 = 0.6
+let q_del = 0
+let q_vs = @vdd[dc]
+let q_t1 = 0
+let q_s = 0
+let q_wait = 0
+let q_d = 0
+let q_b3 = 0
+let q_b2 = 0
+let q_b1 = 0
+let q_b0 = 0
+let q_da = 0
+let q_db = 0
 let q_read = 0
+let q_x = 0
 let q_got = 0
 let q_pre = 0
 let q_bad = 0
@@ -106,6 +142,13 @@ let q_e = 0
 let q_f = 0
 let q_k = 0
 let q_i = 0
+let q_p = 0
+let q_ilo = 0
+let q_ihi = 0
+let q_lop = 0
+let q_hip = 0
+let q_gap = 0
+let q_cell = 0
 let q_prev = 0
 let q_scale = 1
 while q_k < 7
@@ -117,60 +160,185 @@ while q_k < 7
     end
     let q_scale = q_thr[0] / 200e-12
     if q_side[q_k] > 0
-      let q_wlo[q_k] = q_prev + 0.36 * q_step[q_k] * q_scale
-      let q_whi[q_k] = q_prev + 1.64 * q_step[q_k] * q_scale
+      let q_wlo[q_k] = q_prev + 0.04 * q_step[q_k] * q_scale
+      let q_whi[q_k] = q_prev + 1.96 * q_step[q_k] * q_scale
     else
-      let q_wlo[q_k] = q_prev - 1.64 * q_step[q_k] * q_scale
-      let q_whi[q_k] = q_prev - 0.36 * q_step[q_k] * q_scale
+      let q_wlo[q_k] = q_prev - 1.96 * q_step[q_k] * q_scale
+      let q_whi[q_k] = q_prev - 0.04 * q_step[q_k] * q_scale
     end
   end
-  let q_lo[q_k] = q_wlo[q_k]
-  let q_hi[q_k] = q_whi[q_k]
+  let q_cell = (q_whi[q_k] - q_wlo[q_k]) / q_m[q_k]
+  let q_ilo = 0
+  let q_ihi = q_m[q_k]
+  let q_lop = 0
+  let q_hip = 0
+  let q_gap = q_g[q_k]
+  let q_p = q_ic[q_k]
   let q_i = 0
-  while q_i < q_n[q_k]
-    let q_mid = (q_lo[q_k] + q_hi[q_k]) / 2
-    alterparam r = $&q_mid
-    reset
-    tran $&q_dt $&q_stop
+  while q_ihi - q_ilo > 1
+    if q_i > 0
+      if q_lop * q_hip > 0
+        let q_p = floor((q_ilo + q_ihi) / 2)
+      else
+        if q_hip = 0
+          let q_p = q_ilo + q_gap
+        else
+          let q_p = q_ihi - q_gap
+        end
+        let q_gap = 2 * q_gap
+        if q_p > q_ihi - 1
+          let q_p = floor((q_ilo + q_ihi) / 2)
+        end
+        if q_p < q_ilo + 1
+          let q_p = floor((q_ilo + q_ihi) / 2)
+        end
+      end
+    end
+    let q_mid = q_wlo[q_k] + q_p * q_cell
+    let q_del = 100e-12 + q_mid
+    * alter, not alterparam: the reset that alterparam needs loads the circuit again
+    alter @vl[pulse] = [ 0 $&q_vs $&q_del 50p 50p 8n 16n ]
+    let q_wait = 0
+    if q_k + q_i = 0
+      let q_wait = 1
+    end
+    if q_bit[q_k] = 0
+      let q_wait = 1
+    end
+    * the event awaited: done, or the judged comparator's decision (either output, or its nor)
+    if q_wait = 1
+      set q_n1 = done
+      set q_n2 = done
+      set q_o = gt
+    else
+      set q_o = lt
+      if q_k = 0
+        set q_n1 = xs.d1e
+        set q_n2 = xs.d1l
+        set q_o = gt
+      end
+      if q_k = 1
+        set q_n1 = xs.u2
+        set q_n2 = xs.u2
+      end
+      if q_k = 4
+        set q_n1 = xs.u2
+        set q_n2 = xs.u2
+      end
+      if q_k = 2
+        set q_n1 = xs.u3a
+        set q_n2 = xs.u3a
+      end
+      if q_k = 5
+        set q_n1 = xs.u3b
+        set q_n2 = xs.u3b
+      end
+    end
+    delete all
+    stop when v($q_n1) $q_o 0.6
+    stop when v($q_n2) $q_o 0.6
+    stop when time gt $&q_cap
+    tran $&q_dt $&q_cap2
     let q_runs = q_runs + 1
-    meas tran q_d when v(done)=0.6 rise=1
-    if q_runs = 1
-      let q_stop = q_d + 0.5e-9 + (500e-12 - q_mid)
-    end
-    * read at the end of the run, at least 0.2 ns after done; a decision slowed by a
-    * small input gets one longer run before it counts as a failure
-    let q_read = q_stop - 20e-12
-    if q_d > (q_read - 0.2e-9)
-      let q_stop = q_d + 0.6e-9
-      let q_read = q_stop - 20e-12
-      tran $&q_dt $&q_stop
+    let q_t1 = time[length(time) - 1]
+    if q_t1 > q_cap
+      * late: one longer run
+      delete all
+      stop when v($q_n1) $q_o 0.6
+      stop when v($q_n2) $q_o 0.6
+      resume
       let q_runs = q_runs + 1
-      meas tran q_d when v(done)=0.6 rise=1
+      let q_t1 = time[length(time) - 1]
     end
-    if q_d > (q_read - 0.2e-9)
-      echo "sarsteps: done at $&q_d s, too late to read the decisions at r = $&q_mid s"
+    if q_t1 < q_cap2 - 1e-12
+      let q_s = q_t1 + 0.32e-9
+      if q_wait = 1
+        let q_s = q_t1 + 0.22e-9
+      end
+      delete all
+      stop when time gt $&q_s
+      resume
+    else
+      if q_wait = 1
+        echo "sarsteps: no done by $&q_cap2 s at r = $&q_mid s"
+      else
+        echo "sarsteps: the judged comparator undecided at $&q_cap2 s at r = $&q_mid s"
+      end
       let q_err = q_err + 1
     end
-    if q_d > q_latest
-      let q_latest = q_d
+    let q_read = time[length(time) - 1] - 20e-12
+    * done, where the run has it before its read
+    let q_x = vecmax((v(done) gt 0.6) * (time lt q_read))
+    if q_x > 0.5
+      meas tran q_d when v(done)=0.6 rise=1
+      if q_d > q_latest
+        let q_latest = q_d
+      end
+      if q_k + q_i = 0
+        let q_cap = q_d + 1.5e-9
+        let q_cap2 = q_cap + 2e-9
+      end
     end
     let q_v = vecmax(v(vdd))
     meas tran q_b3 find v(s3) at=$&q_read
     meas tran q_b2 find v(s2) at=$&q_read
     meas tran q_b1 find v(s1) at=$&q_read
     meas tran q_b0 find v(s0) at=$&q_read
+    * the comparators of the path and the one judged decided, their decisions settled
     let q_bad = 0
+    meas tran q_da find v(xs.d1e) at=$&q_read
+    meas tran q_db find v(xs.d1l) at=$&q_read
+    if abs(q_da - q_db) < (0.8 * q_v)
+      let q_bad = 1
+    end
+    if q_k > 0
+      meas tran q_da find v(xs.d2e) at=$&q_read
+      meas tran q_db find v(xs.d2l) at=$&q_read
+      if abs(q_da - q_db) < (0.8 * q_v)
+        let q_bad = 1
+      end
+    end
+    if q_bit[q_k] < 2
+      if q_side[q_k] > 0
+        meas tran q_da find v(xs.d3ae) at=$&q_read
+        meas tran q_db find v(xs.d3al) at=$&q_read
+      else
+        meas tran q_da find v(xs.d3be) at=$&q_read
+        meas tran q_db find v(xs.d3bl) at=$&q_read
+      end
+      if abs(q_da - q_db) < (0.8 * q_v)
+        let q_bad = 1
+      end
+    end
+    if q_bit[q_k] = 0
+      if q_side[q_k] > 0
+        meas tran q_da find v(xs.d4aae) at=$&q_read
+        meas tran q_db find v(xs.d4aal) at=$&q_read
+      else
+        meas tran q_da find v(xs.d4bbe) at=$&q_read
+        meas tran q_db find v(xs.d4bbl) at=$&q_read
+      end
+      if abs(q_da - q_db) < (0.8 * q_v)
+        let q_bad = 1
+      end
+    end
     if abs(q_b3 - (0.5 * q_v)) < (0.4 * q_v)
       let q_bad = 1
     end
-    if abs(q_b2 - (0.5 * q_v)) < (0.4 * q_v)
-      let q_bad = 1
+    if q_bit[q_k] < 3
+      if abs(q_b2 - (0.5 * q_v)) < (0.4 * q_v)
+        let q_bad = 1
+      end
     end
-    if abs(q_b1 - (0.5 * q_v)) < (0.4 * q_v)
-      let q_bad = 1
+    if q_bit[q_k] < 2
+      if abs(q_b1 - (0.5 * q_v)) < (0.4 * q_v)
+        let q_bad = 1
+      end
     end
-    if abs(q_b0 - (0.5 * q_v)) < (0.4 * q_v)
-      let q_bad = 1
+    if q_bit[q_k] < 1
+      if abs(q_b0 - (0.5 * q_v)) < (0.4 * q_v)
+        let q_bad = 1
+      end
     end
     if q_bad = 1
       echo "sarsteps: a decision is not settled at r = $&q_mid s"
@@ -215,19 +383,23 @@ while q_k < 7
       let q_got = q_b1
     end
     if q_got = 1
-      let q_hi[q_k] = q_mid
+      let q_ihi = q_p
+      let q_hip = 1
     else
-      let q_lo[q_k] = q_mid
+      let q_ilo = q_p
+      let q_lop = 1
     end
     let q_i = q_i + 1
   end
+  let q_lo[q_k] = q_wlo[q_k] + q_ilo * q_cell
+  let q_hi[q_k] = q_wlo[q_k] + q_ihi * q_cell
   let q_thr[q_k] = (q_lo[q_k] + q_hi[q_k]) / 2
-  * both outcomes seen: no end of the bracket may still be its window's
-  if q_lo[q_k] < q_wlo[q_k] + 1e-15
+  * both decisions seen: no end of the bracket may still be its window's
+  if q_lop = 0
     echo "sarsteps: threshold $&q_k at the low edge of its window"
     let q_err = q_err + 1
   end
-  if q_hi[q_k] > q_whi[q_k] - 1e-15
+  if q_hip = 0
     echo "sarsteps: threshold $&q_k at the high edge of its window"
     let q_err = q_err + 1
   end
@@ -256,6 +428,14 @@ while q_j < 7
   echo threshold $&q_a bracket $&q_b $&q_c window $&q_e $&q_f
   let q_j = q_j + 1
 end
+let step200 = t200
+let step100 = t300 - t200
+let step50 = t350 - t300
+let step25 = t375 - t350
+let step100b = t200 - t100
+let step50b = t100 - t50
+let step25b = t50 - t25
+let lsb = (t375 - t25) / 14
 echo "threshold200_ps = $&t200"
 echo "threshold300_ps = $&t300"
 echo "threshold350_ps = $&t350"
@@ -263,30 +443,17 @@ echo "threshold375_ps = $&t375"
 echo "threshold100_ps = $&t100"
 echo "threshold50_ps = $&t50"
 echo "threshold25_ps = $&t25"
+echo "step200_ps = $&step200"
+echo "step100_ps = $&step100"
+echo "step50_ps = $&step50"
+echo "step25_ps = $&step25"
+echo "step100b_ps = $&step100b"
+echo "step50b_ps = $&step50b"
+echo "step25b_ps = $&step25b"
+echo "sar_lsb_ps = $&lsb"
 let q_late = q_latest * 1e9
 echo "done_latest_ns = $&q_late"
 echo "runs = $&q_runs"
-if q_err > 0
-  echo "sarsteps: $&q_err failed checks; no steps are printed"
-  * an unknown vector is an ngspice error, which voids the run
-  let q_void = q_failed_checks
-else
-  let step200 = t200
-  let step100 = t300 - t200
-  let step50 = t350 - t300
-  let step25 = t375 - t350
-  let step100b = t200 - t100
-  let step50b = t100 - t50
-  let step25b = t50 - t25
-  let lsb = (t375 - t25) / 14
-  echo "step200_ps = $&step200"
-  echo "step100_ps = $&step100"
-  echo "step50_ps = $&step50"
-  echo "step25_ps = $&step25"
-  echo "step100b_ps = $&step100b"
-  echo "step50b_ps = $&step50b"
-  echo "step25b_ps = $&step25b"
-  echo "sar_lsb_ps = $&lsb"
-end
+echo "failed_checks = $&q_err"
 .endc
 .end

@@ -1,10 +1,16 @@
 # Trim search of conv and wake: SAR LSB and coarse step from the step decks, VTC span at two codes
+import dataclasses
+import fcntl
+import hashlib
+import json
+import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from pathlib import Path
 
-from converter import (CORE, FIRST_CONVERSION, JOBS, ROOT, STEP, VCM, VDD, WORK, bias_ic, clock, edge, head,
-                       supplies, trims)
+from converter import (CORE, FIRST_CONVERSION, HEADER, JOBS, NETLIST, ROOT, STEP, VCM, VDD, WORK, bias_ic, clock,
+                       edge, head, supplies, trims)
 from jontra_meas.ngspice import SimulationError, run, values
 from jontra_meas.trim import nearest_code
 
@@ -76,7 +82,8 @@ def ramp_current(code):
 
 
 def coarse_current(code):
-    return 1.035 - 0.01 * code
+    """Coarse leg current over the SAR legs': 84 units and 3 a code below 7, against 94."""
+    return ((84 + 3 * (7 - code)) / 94) ** 0.94
 
 
 @dataclass
@@ -102,8 +109,9 @@ class Search:
 
 
 SAR_FIGURES = ["threshold200_ps", "threshold300_ps", "threshold350_ps", "threshold375_ps",
-               "threshold100_ps", "threshold50_ps", "threshold25_ps", "sar_lsb_ps"]
-COARSE_FIGURES = ["threshold1_ps", "threshold2_ps", "threshold3_ps", "step1_ps", "step2_ps", "step3_ps"]
+               "threshold100_ps", "threshold50_ps", "threshold25_ps", "sar_lsb_ps", "failed_checks"]
+COARSE_FIGURES = ["threshold1_ps", "threshold2_ps", "threshold3_ps", "step1_ps", "step2_ps", "step3_ps",
+                  "failed_checks"]
 
 
 def search():
@@ -128,8 +136,45 @@ def search():
     offset = measured[low] - slope * inverse[low]
     predicted = {code: offset + slope / ramp_current(code) for code in range(16)}
     trim = nearest_code(predicted, target)
-    figures = {f"sar_{name}" if name.startswith("threshold") else name: value for name, value in sar.items()}
+    # sar_failed_checks and coarse_failed_checks go on; a failed check no longer voids a step deck
+    figures = {name if name.startswith("sar_") else f"sar_{name}": value for name, value in sar.items()}
     figures.update({f"coarse_{name}": value for name, value in coarse.items()})
     figures["coarse_mean_step_ps"] = mean
     return Search(trim, ctrim, lsb, steps[ctrim], measured, figures,
                   [f"sarsteps {line}" for line in sar_brackets] + [f"coarsesteps {line}" for line in coarse_brackets])
+
+
+# conv and wake at one corner and sample run the same search on the same netlists, so the
+# first to start runs it and the other waits for its result. The key holds every file the
+# search reads, so a changed or patched circuit never finds an old result.
+CACHE = ROOT / "build" / "trim_search"
+SEARCH_FILES = ("benches/trim.py", "benches/converter.py", "benches/sarsteps.sp", "benches/coarsesteps.sp",
+                "spice/jontra_core.spice")
+
+
+def search_key():
+    digest = hashlib.sha256()
+    for path in (HEADER, NETLIST, *(ROOT / name for name in SEARCH_FILES)):
+        digest.update(Path(path).read_bytes())
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_SEED", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        digest.update(f"{name}={os.environ.get(name, '')};".encode())
+    return digest.hexdigest()[:24]
+
+
+def shared_search():
+    """search(), or the result that the other bench's search left for the same key."""
+    CACHE.mkdir(parents=True, exist_ok=True)
+    key = search_key()
+    result = CACHE / f"{key}.json"
+    with open(CACHE / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if result.exists():
+            print(f"trim search: result of the same search, {result.relative_to(ROOT)}")
+            fields = json.loads(result.read_text())
+            fields["spans"] = {int(code): span for code, span in fields["spans"].items()}
+            return Search(**fields)
+        found = search()
+        fields = dataclasses.asdict(found)
+        fields["spans"] = {str(code): span for code, span in found.spans.items()}
+        result.write_text(json.dumps(fields))
+        return found

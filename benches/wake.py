@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from converter import (CODE_WAVES, JOBS, LINES, PERIOD, TAP_WAVES, VCM, WORK, bench, bias_ic,  # noqa: E402
                        bias_op, converter_deck, edge, print_taps, read_code_stream, rtl_logic, tap_delays)
-from trim import search  # noqa: E402
+from trim import shared_search  # noqa: E402
 from jontra_meas.worst import largest  # noqa: E402
 from jontra_meas.ngspice import SimulationError, run, values  # noqa: E402
 
@@ -16,7 +16,7 @@ VIN = 0.19                       # differential, code 47 ideal, away from a bin 
 PHASES = (0.3e-9, 2.6e-9)        # release just after an edge and late in the period
 RELEASE_EDGE = 3                 # pd held from the start: reset, clock stop and safe state settle
 PERIODS_AFTER = 31               # 155 ns after release
-REFERENCE_PERIODS = 12           # pd low throughout; the last four codes are the settled one
+REFERENCE_PERIODS = 8            # pd low throughout; the last four codes are the settled one
 DRIFT_WINDOW = 5e-9              # the held lines may not move over the last 5 ns before release
 DRIFT_LIMIT_MV = 1.0
 
@@ -77,7 +77,7 @@ def wake_time(name, start, edges, stream, settled):
 
 
 def main():
-    found = search()
+    found = shared_search()
     found.report()
     folder = WORK / "bias"
     asleep = bias_op(found.trim, found.ctrim, folder, pd=True)

@@ -75,7 +75,7 @@ has not been made says so. Figures come from the schematic unless they say other
      - minor
      - Nothing checked that a 10 ps time step resolves 1 ps.
      - One segment at 10 ps and at 2 ps, compared.
-     - benches/step_check.py compares one segment at 10 ps and 2 ps; not run yet.
+     - The first 32 ns of conv's segment 0 at tt, against a 2 ps step at reltol 1e-4: the input time within 0.12 ps at 10 ps and reltol 1e-4, 0.14 ps at reltol 2e-4 (now the project's setting, for two thirds of the CPU), 0.37 ps at reltol 1e-3 (time_step.md).
    * - S1
      - serious
      - (second review, case 1) The TDC reset cleared therm and sar before the routed flip-flops, behind their clock tree, were clocked; the capture clock pulse was 0.15 ns.
@@ -85,7 +85,7 @@ has not been made says so. Figures come from the schematic unless they say other
      - serious
      - (second review, case 2) After a forced reset either a false valid code or an endless forced reset.
      - The hold latch is set only by the reset pulse of a clock edge that the gate lets through, the clock gate blocks the edge that ends the forced reset, and jontra_ctrl masks the no-done check in the tracking period after it. A done left over from a conversion that the next edge cut short cannot set the capture clock, because the capture clock is set only while the clock is low.
-     - Logic bench (Icarus): forced resets recover with one tracking period, 0 failures. A transistor bench with a forced reset: not run.
+     - Logic bench (Icarus): forced resets recover with one tracking period, 0 failures. missed_done at tt (transistors, done held low for one conversion): one rst_force pulse in the next period, no valid code until the forced reset ends, the sampler tracks 4.73 ns, and the fourth code after the lost one is valid and equal to the code before (forced_reset_tracking.md); project rows hold these at tt.
    * - S3
      - serious
      - (second review, case 3) The coarse mismatch row omitted the five delays D, which are part of every coarse step.
@@ -123,7 +123,7 @@ named with ``signoff sim`` at the corner given.
      - serious
      - wake started from the powered-up operating point, used trim 7 at every corner and took the settled code from its own end; held lines droop to the ground after a long sleep.
      - The bias block stays on in power-down (3.9 uA with ibias at ff), so no line moves at release. wake starts from the power-down operating point, takes the trim from conv's search, the settled code from a run with pd low throughout, and runs 155 ns after release.
-     - bias_trim at tt, ss and ff: no line leaves 1% of its final current after release. wake at tt: see the README.
+     - bias_trim at tt, ss and ff: no line leaves 1% of its final current after release. The bench now holds every node of the bias block for its first 2 ns, since kicked inner stack nodes moved vcas by 2 mV before release (wake_held_lines.md). wake: see the README.
    * - F4
      - serious
      - Nothing held the capture margin to the next clock edge.
@@ -138,7 +138,7 @@ named with ``signoff sim`` at the corner given.
      - serious
      - The coarse line had other legs on another line than the SAR, and at ff its step was 17.5 SAR LSBs.
      - Every SDT cell carries 5 um of legs at L 1 um; a slower cell connects fewer of them (sdt_leg_drain.md). The coarse and residue cells run on a copy of the SAR line scaled by ctrim, built from the same units.
-     - conv at tt: coarse step 415.3 ps for a SAR LSB of 25.89 ps (16.04). coarsesteps at ss: 462, 446 and 447 ps, against a first SAR threshold of 211.7 ps (sar_timing, ss), about 16.9 LSBs, outside ctrim's range; open.
+     - The coarse-to-fine ratio moved 15.7, 16.9 and 14.8 SAR LSBs at the mid code from tt to ss and ff, outside ctrim's first range; ctrim now spans 0.90 to 1.11 (ctrim_range.md), and conv's search at ff chose ctrim 6 (coarse step 437.0 ps for a SAR LSB of 27.35 ps). The three coarse steps still differ by up to 10% at ss, where the narrow p+800 tap is slow; open.
    * - F7
      - serious
      - done came 4.05 to 4.99 ns after the edge; each decision slowed the side that arrived first, so every window also covered the residue.
@@ -148,7 +148,7 @@ named with ``signoff sim`` at the corner given.
      - fatal
      - conv never finished within its time limit in CI.
      - Four segments of sixteen conversions from the operating point, the bias nodes held for the first 2 ns, and the time step from the convergence check (time_step.md).
-     - A segment of the second cut still takes about 20 CPU-minutes at tt, so conv costs about 110 CPU-minutes a corner against 40 (bench_cpu.md); open.
+     - A segment of the second cut took about 20 CPU-minutes at tt at reltol 1e-4; at reltol 2e-4 about 13. conv and wake at one corner share one trim search, and the step decks stop each run after the decision they judge. CI still needs more than its 30 minutes (pending: ci-time).
    * - F9
      - serious
      - One segment drew 1.19 mW before the logic.

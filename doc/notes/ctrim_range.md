@@ -1,0 +1,23 @@
+# Coarse step outside ctrim's range at ss and ff
+
+conv's trim search sets ctrim so that the coarse step is 16 SAR LSBs. With ctrim's first range, 0.965 to 1.035 of the SAR line's leg current in steps of 1%, the search stopped at ss and at ff of the second cut: the step wanted a code beyond 0 at ss and beyond 7 at ff.
+
+| Corner | Coarse step at the mid code (ps) | SAR LSB (ps) | In SAR LSBs |
+|---|---|---|---|
+| tt | 407 (from 415.3 ps at code 5) | 25.9 | 15.7 |
+| ss | 452 | 26.7 | 16.9 |
+| ff | 404 | 27.35 | 14.8 |
+
+Cause: the coarse taps slow the cell by connecting fewer legs, 1.40 um and 0.80 um wide, where the SAR stages connect 2.2 to 5 um. The narrow legs' current per width, and with it the coarse-to-fine ratio, moves by about 7% each way from tt to ss and ff.
+
+Fix: ctrim now switches 3, 6 and 12 units on top of 84 against the SAR line's 94, about 3% of speed a code, from 1.11 (code 0) to 0.90 (code 7); bias_trim at tt reads 1.110, 1.020 and 0.900 for codes 0, 3 and 7, within 0.03% of the units' count. A code now moves the coarse step by about 0.5 SAR LSB, so the step after trim is within about 0.25 LSB of 16. The tracking itself is not mended: a coarse tap built of the SAR's own leg widths would remove the drift, at the cost of more cells.
+
+The same cause leaves the three coarse steps unequal away from tt, which ctrim cannot mend, since it scales all three together. The first step is p+800 against p+400, the 0.80 um tap against the 1.40 um one (coarsesteps in conv's trim search, ctrim 3, schematic):
+
+| Corner | Step 1 (ps) | Step 2 (ps) | Step 3 (ps) | Step 1 against the mean of 2 and 3 |
+|---|---|---|---|---|
+| tt (first range, code 3) | 410.8 | 404.0 | 406.2 | +1.4% |
+| ss | 484.2 | 439.8 | 442.5 | +9.7%, about 1.7 SAR LSBs |
+| ff | 387.5 | 401.8 | 405.8 | -4.0%, about 0.6 SAR LSB |
+
+The p+800 tap has to be rebuilt of legs as wide as the others' (issue of the corners).
