@@ -153,9 +153,13 @@ SEARCH_FILES = ("benches/trim.py", "benches/converter.py", "benches/sarsteps.sp"
 
 
 def search_key():
+    """The netlists' comment lines name the bench, so they are left out."""
     digest = hashlib.sha256()
-    for path in (HEADER, NETLIST, *(ROOT / name for name in SEARCH_FILES)):
-        digest.update(Path(path).read_bytes())
+    for path in (HEADER, NETLIST):
+        lines = Path(path).read_text().splitlines()
+        digest.update("\n".join(line for line in lines if not line.startswith("*")).encode())
+    for path in (ROOT / name for name in SEARCH_FILES):
+        digest.update(path.read_bytes())
     for name in ("SIGNOFF_CORNER", "SIGNOFF_SEED", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         digest.update(f"{name}={os.environ.get(name, '')};".encode())
     return digest.hexdigest()[:24]

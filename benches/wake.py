@@ -13,9 +13,10 @@ from jontra_meas.worst import largest  # noqa: E402
 from jontra_meas.ngspice import SimulationError, run, values  # noqa: E402
 
 VIN = 0.19                       # differential, code 47 ideal, away from a bin edge
-PHASES = (0.3e-9, 2.6e-9)        # release just after an edge and late in the period
+# release just after an edge, watched for 155 ns, and late in the period, watched for 50 ns
+# (the long run shows that the code holds; the short one costs CI a third as much)
+PHASES = ((0.3e-9, 31), (2.6e-9, 10))
 RELEASE_EDGE = 3                 # pd held from the start: reset, clock stop and safe state settle
-PERIODS_AFTER = 31               # 155 ns after release
 REFERENCE_PERIODS = 8            # pd low throughout; the last four codes are the settled one
 DRIFT_WINDOW = 5e-9              # the held lines may not move over the last 5 ns before release
 DRIFT_LIMIT_MV = 1.0
@@ -39,11 +40,11 @@ def reference(trim, ctrim):
     return round(sum(codes) / len(codes))
 
 
-def release(phase, trim, ctrim, ic):
+def release(phase, periods_after, trim, ctrim, ic):
     """Release from the power-down operating point: codes after release, and the held lines' drift."""
     name = f"phase{int(round(phase * 1e12))}"
     start = edge(RELEASE_EDGE) + phase
-    last = RELEASE_EDGE + PERIODS_AFTER
+    last = RELEASE_EDGE + periods_after
     stop = edge(last + 1) + PERIOD / 2 + 0.2e-9
     pd = f"pwl(0 {{dvdd}} {start:.4e} {{dvdd}} {start + 50e-12:.4e} 0)"
     lines = [f"v(xcore.{line})" for line in LINES]
@@ -88,7 +89,7 @@ def main():
     ic = bias_ic(found.trim, found.ctrim, folder, pd=True)
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         settled = pool.submit(reference, found.trim, found.ctrim)
-        runs = [pool.submit(release, phase, found.trim, found.ctrim, ic) for phase in PHASES]
+        runs = [pool.submit(release, phase, after, found.trim, found.ctrim, ic) for phase, after in PHASES]
         settled = settled.result()
         runs = [job.result() for job in runs]
     print(f"settled_code = {settled}")

@@ -11,3 +11,18 @@ Measured at tt on the first transistor cut (about 1240 MOS in the converter, wit
 | coarsesteps deck, 24 runs (30 runs), 5 ps | | 4.0 min (6.1 min) | |
 
 conv at tt ran for 60 minutes with two runs at a time and used 114 CPU-minutes, when signoff stopped it in its DC run. At one corner it needs about 20 CPU-minutes for the trim search (both step decks and two spans), 4 x 22 for the sine and 9 for the DC run: about 117 CPU-minutes against the 40 of F8, and wake about 80 (the same search, a 65 ns reference run and two runs of 175 ns). The segment split (four of sixteen, start-up in two periods from the operating point) took the simulated time from 672 to 395 ns a record; the rest has to come from the circuit, since the time points follow its edges, not the maximum step: a 2 ps step cost only twice a 10 ps one. At 40 CPU-minutes a corner the record needs about 4 s a simulated ns, a third of today's figure. The step decks need about 2.6 s a run to stay within 2 CPU-minutes a sample; they take 6 to 8 s.
+
+## Second cut
+
+The second cut's converter took about 16 s of CPU a simulated nanosecond at reltol 1e-4 (the first 20 ns of a segment at tt, with the machine shared). The iterations, not the maximum step, set that cost: 17149 iterations for 3824 accepted and 1260 rejected time points, about 16 ms an iteration for about 1000 transistors, and a third of the iterations follow the logic's co-simulated events. reltol 2e-4 takes a third off (time_step.md). conv and wake at one corner now share one trim search (benches/trim.py keeps the result under build/trim_search, keyed by every file that the search reads), and the step decks stop each run at the decision that it judges (step_bench_cpu.md).
+
+| Bench, one corner | Simulated (ns) | CPU (min), estimate |
+|---|---|---|
+| trim search: sarsteps, coarsesteps, two spans | 44 + 21 + 2 x 46 | about 15 |
+| conv: four segments and the DC run | 4 x 102 + 36 | about 75 |
+| wake: reference and two releases | 46 + 2 x 171 | about 65 |
+| sarsteps, one mismatch sample | 71 | about 4 |
+| coarsesteps, one mismatch sample | 25 | about 2.2 |
+| missed_done, tt | 54 | about 12 |
+
+A whole sign-off thus needs about 600 CPU-minutes, about 80 minutes on 8 cores, against the 240 of the budget. The rest has to come from fewer transistors and fewer events in the converter, or from a shorter wake bench.
