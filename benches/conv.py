@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from converter import (CODE_WAVES, DVDD, FIRST_CONVERSION, HEADER, JOBS, LOGIC, PERIOD, STDCELLS, TAP_WAVES,  # noqa: E402
                        TIMING_WAVES, VCM, VDD, VVP, WORK, bench, converter_deck, current_measures, edge, print_taps,
-                       read_code_stream, tap_delays)
+                       read_code_stream, run_converter, tap_delays)
 from trim import shared_search  # noqa: E402
 from jontra_meas import records, spectrum  # noqa: E402
 from jontra_meas.edges import first_rising  # noqa: E402
@@ -61,8 +61,8 @@ def segment(index, trim, ctrim):
     # the last code is out half a period after the edge that follows its conversion
     stop = edge(edges[-1] + 1) + PERIOD / 2 + 0.2e-9
     waves = {"codes": CODE_WAVES, "timing": TIMING_WAVES, "taps": TAP_WAVES}
-    log = run(converter_deck(name, sine_inputs(index), trim, ctrim, stop, waves, current_measures(first, last)),
-              WORK / name, name)
+    log = run_converter(converter_deck(name, sine_inputs(index), trim, ctrim, stop, waves, current_measures(first, last),
+                                       stop_on_forced_reset=True), WORK / name, name)
     folder = WORK / name
     timing = [(done - edge(k) if done else None, capture - edge(k) if capture else None)
               for k, (done, capture) in zip(edges, done_times(folder, name, edges))]
@@ -80,7 +80,8 @@ rp sp vinp 100
 rn sn vinn 100
 """
     stop = edge(start + 6) + PERIOD / 2 + 0.2e-9
-    run(converter_deck("dc", inputs, trim, ctrim, stop, {"codes": CODE_WAVES}), WORK / "dc", "dc")
+    run_converter(converter_deck("dc", inputs, trim, ctrim, stop, {"codes": CODE_WAVES}, stop_on_forced_reset=True),
+                  WORK / "dc", "dc")
     return (read_code_stream(WORK / "dc", "dc", [start + 1, start + 2]),
             read_code_stream(WORK / "dc", "dc", [start + 4, start + 5]))
 

@@ -185,28 +185,59 @@ def bias_ic(trim, ctrim, folder, pd=False):
 TAPS = ("xcore.tn0", "xcore.tn4", "xcore.tp0", "xcore.tp4", "xcore.tp8")
 
 
+FORCED_RESET = "converter: forced reset; the run stopped there"
+WATCH_FROM = 2e-9                       # rst_force is unknown until the logic's reset
+
+
 def converter_deck(name, inputs, trim, ctrim, stop, waves, measures="", logic=None, ic=None, logic_cells=False,
-                   save=("i(vdd)", "i(vib)")):
+                   save=("i(vdd)", "i(vib)"), stop_on_forced_reset=False):
     """The whole converter from uic, the bias block at its operating point unless ic is given.
 
     waves maps a file suffix to the nodes written there by wrdata; measures are control lines
-    run after the transient, on the waves and on save.
+    run after the transient, on the waves and on save. With stop_on_forced_reset the run ends
+    at the first forced reset, since a lost conversion spoils the record, and prints
+    FORCED_RESET; run_converter() turns that into an error.
     """
     if ic is None:
         ic = bias_ic(trim, ctrim, WORK / name)
     text, held = ic
-    saved = sorted({node for nodes in waves.values() for node in nodes} | set(save))
+    saved = {node for nodes in waves.values() for node in nodes} | set(save)
+    watch, pause, flag = "", "", ""
+    if stop_on_forced_reset:
+        level = 0.9 * DVDD
+        watch = f"brfwatch rfwatch 0 v = time > {WATCH_FROM:.1e} ? v(rst_force) : 0\n"
+        saved.add("v(rfwatch)")
+        pause = f"stop when v(rfwatch) gt {level:.3f}\n"
+        flag = f"""let q_rf = vecmax(v(rfwatch))
+if q_rf > {level:.3f}
+  echo "{FORCED_RESET}"
+end
+"""
     written = "".join(f"wrdata {name}_{suffix}.txt {' '.join(nodes)}\n" for suffix, nodes in waves.items())
     cells = f'.include "{LOGIC}"\n' if logic_cells else ""
     return (head(f"{name}", logic=True) + cells + supplies(held) + trims(trim, ctrim) + clock() + inputs + CORE
-            + (logic or rtl_logic()) + text + f"""
+            + (logic or rtl_logic()) + watch + text + f"""
 .control
 set num_threads=1
-save {' '.join(saved)}
-tran {STEP} {stop:.4e} uic
-{measures}{written}.endc
+save {' '.join(sorted(saved))}
+{pause}tran {STEP} {stop:.4e} uic
+{flag}{measures}{written}.endc
 .end
 """)
+
+
+def run_converter(deck, folder, name):
+    """run() of a converter deck; a forced reset, which stops the run, is an error of its own."""
+    try:
+        log = run(deck, folder, name)
+    except SimulationError:
+        log_file = Path(folder) / f"{name}.log"
+        if log_file.exists() and FORCED_RESET in log_file.read_text():
+            raise SimulationError(f"{name}: a conversion lost its done, and the forced reset stopped the run") from None
+        raise
+    if FORCED_RESET in log:
+        raise SimulationError(f"{name}: a conversion lost its done, and the forced reset stopped the run")
+    return log
 
 
 def current_measures(first, last):

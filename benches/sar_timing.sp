@@ -46,7 +46,7 @@ while q_k < 12
   let q_mid = (q_lo + q_hi) / 2
   alterparam r = $&q_mid
   reset
-  tran 5p 1.6n
+  tran 1p 1.6n
   meas tran q_bit find v(xs.d1e) at=1.55n
   if q_bit > 0.5
     let q_hi = q_mid

@@ -7,10 +7,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from converter import (CODE_WAVES, JOBS, LINES, PERIOD, TAP_WAVES, VCM, WORK, bench, bias_ic,  # noqa: E402
-                       bias_op, converter_deck, edge, print_taps, read_code_stream, rtl_logic, tap_delays)
+                       bias_op, converter_deck, edge, print_taps, read_code_stream, rtl_logic, run_converter,
+                       tap_delays)
 from trim import shared_search  # noqa: E402
 from jontra_meas.worst import largest  # noqa: E402
-from jontra_meas.ngspice import SimulationError, run, values  # noqa: E402
+from jontra_meas.ngspice import SimulationError, values  # noqa: E402
 
 VIN = 0.19                       # differential, code 47 ideal, away from a bin edge
 # release just after an edge, watched for 155 ns, and late in the period, watched for 50 ns
@@ -32,7 +33,8 @@ def reference(trim, ctrim):
     """The settled code, from a run with pd low throughout."""
     name = "reference"
     stop = edge(REFERENCE_PERIODS + 1) + PERIOD / 2 + 0.2e-9
-    run(converter_deck(name, INPUTS, trim, ctrim, stop, {"codes": CODE_WAVES}), WORK / name, name)
+    run_converter(converter_deck(name, INPUTS, trim, ctrim, stop, {"codes": CODE_WAVES}, stop_on_forced_reset=True),
+                  WORK / name, name)
     stream = read_code_stream(WORK / name, name, range(REFERENCE_PERIODS - 3, REFERENCE_PERIODS + 1))
     codes = [code for code, valid in stream if valid]
     if len(codes) < 4 or max(codes) - min(codes) > 1:
@@ -54,8 +56,8 @@ let q_d{i} = abs(q_b{i} - q_a{i}) * 1e3
 echo "drift{i}_mv = $&q_d{i}"
 """ for i, node in enumerate(lines))
     waves = {"codes": CODE_WAVES, "taps": TAP_WAVES}
-    log = run(converter_deck(name, INPUTS, trim, ctrim, stop, waves, drift, logic=rtl_logic(pd), ic=ic,
-                             save=("i(vdd)", "i(vib)", *lines)),
+    log = run_converter(converter_deck(name, INPUTS, trim, ctrim, stop, waves, drift, logic=rtl_logic(pd), ic=ic,
+                             save=("i(vdd)", "i(vib)", *lines), stop_on_forced_reset=True),
               WORK / name, name)
     drifts = values(log, [f"drift{i}_mv" for i in range(len(lines))], name)
     edges = list(range(RELEASE_EDGE, last + 1))

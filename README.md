@@ -24,29 +24,31 @@ Every figure comes from the schematic (no block is drawn yet), nominal, from han
 
 | Row of the specification | Limit | Figure now | Run |
 |---|---|---|---|
-| SNDR at typical | at least 33 dB | 33.4 dB (trim 11, ctrim 5; HD2 -40.5 dBc) | conv, tt |
-| SNDR at every corner | at least 31 dB | 33.4 dB at tt; conv stops in its trim search at ss (a SAR decision later than the step deck's read point) and at ff (ctrim out of range) | conv, tt, ss, ff |
-| Power at typical | at most 1 mW | 1.29 mW (1.13 analog with ibias, 0.16 logic) | conv, tt |
-| Wake-up | at most 50 ns | 14.7 ns at tt for a release 0.3 ns after an edge (settled code 47), but the run fails its own check: a line moved 1.93 mV in the 5 ns before release (limit 1 mV), since the lines fed with 100 nA have not settled from the bench start | wake, tt |
-| Power-down current at ff | at most 10 uA | 8.98 uA (entered mid-ramp; 8.74 mid-TDC, 8.73 tracking) | pdcur, ff |
-| SDT step mismatch, extracted | sigma at most 3 ps | core not drawn; 3.8 to 6.7 ps estimated on the schematic | sarsteps |
+| SNDR at typical | at least 33 dB | TT_SNDR | conv, tt |
+| SNDR at every corner | at least 31 dB | 34.7 dB at ff (trim 9, ctrim 6; HD3 -44.5 dBc); at ss the trim search ran through in the step decks (sarsteps, coarsesteps at ss), and conversions are expected to run past the period, as the SAR core alone needs 2.4 ns after the later residue edge | conv, tt, ff; sarsteps, coarsesteps, sar_timing, ss |
+| Power at typical | at most 1 mW | TT_POWER | conv, tt |
+| Wake-up | at most 50 ns | 14.7 ns at tt before this cut's changes (settled code 47); not run since | wake, tt |
+| Power-down current at ff | at most 10 uA | 8.98 uA before this cut's ctrim change, which adds 7 nA | pdcur, ff |
+| SDT step mismatch, extracted | sigma at most 3 ps | core not drawn; on the schematic MC_SAR | sarsteps, tt, 20 samples |
 | Coarse step mismatch | sigma at most 3 ps | about 10 ps estimated, not run with mismatch | coarsesteps |
 | DNL, INL from the model | 0.5, 0.75 LSB | model not built | model |
 
 | Block figure | Value | Run |
 |---|---|---|
-| SAR steps, both decision paths | 207.1, 103.0, 51.3, 25.4 ps; 105.1, 52.3, 25.4 ps | conv's trim search (sarsteps deck), tt |
-| Coarse steps, p and n to e and l | 410.8, 404.0, 406.2 ps at ctrim 3; 415.3 ps mean at ctrim 5, 16.04 SAR LSBs | conv's trim search (coarsesteps deck), tt |
-| Coarse steps at ss | 462, 446, 447 ps at ctrim 3, about 16.9 SAR LSBs, outside ctrim's range | coarsesteps, ss |
+| SAR steps, both decision paths | 207.1, 103.0, 51.3, 25.4 ps; 105.1, 52.3, 25.4 ps at tt; 216.5, 106.6, 49.3, 22.2 ps and 107.7, 50.3, 21.1 ps at ss; 215.7, 107.3, 55.5, 25.3 ps and 109.5, 56.6, 28.6 ps at ff | sarsteps |
+| Coarse steps, p and n to e and l, ctrim 3 | 406.1, 398.4, 400.5 ps at tt; 484.2, 439.8, 442.5 ps at ss; 387.5, 401.8, 405.8 ps at ff (the narrow p+800 tap, ctrim_range.md) | coarsesteps in conv's trim search |
+| Trim search | tt: trim 11, ctrim 4, coarse step 413.8 ps for a SAR LSB of 25.89 ps; ff: trim 9, ctrim 6, 437.0 ps for 27.35 ps | conv |
 | Comparator decision, 10 / 1 / 0.15 ps input | 134, 223, 330 ps at tt; 233, 459, 605 ps at ss; 93, 127, 150 ps at ff | sar_timing |
 | Leg margin of decision 1, 10 / 1 / 0.15 ps | 107, 18, -90 ps at tt; 156, -71, -217 ps at ss; 80, 45, 22 ps at ff | sar_timing |
 | SAR core, later residue edge to done | 1.57 ns at tt, 2.38 ns at ss, 1.16 ns at ff (residue 100 ps) | sar_timing |
-| done and capture clock after the edge, sine | latest done 4.42 ns, capture margin 0.23 ns (budget 3.3 and 0.35) | conv, tt |
-| Coarse taps, first to last conversion of the record | +0.6, +1.4, +1.0% (n+400, p+400, p+800) | conv, tt |
-| DC check, +0.3 V and -0.3 V | codes 55 and 10 (ideal 56 and 8) | conv, tt |
+| done and capture clock after the edge, sine | TT_DONE; latest done 3.73 ns and capture margin 1.03 ns at ff (budgets 3.3 ns at tt, 3.2 ns at ff, margin 0.35 ns) | conv |
+| Coarse taps, first to last conversion of the record | TT_TAPS; +0.7, +1.9, +1.3% at ff (n+400, p+400, p+800) | conv |
+| DC check, +0.3 V and -0.3 V | TT_DC; 54 and 10 at ff (ideal 56 and 8) | conv |
+| Power at ff | 1.73 mW (1.47 analog with ibias, 0.26 logic) | conv, ff |
+| Missed done (review case S2) | one rst_force pulse, no valid code until it ends, a valid code equal to the one before four periods after the lost conversion; the sampler tracks 4.73 ns after the forced reset | missed_done, tt |
 | Bias block in power-down, with ibias | 3.6 to 3.9 uA; no line moves at release | bias_trim, tt, ss, ff |
 
-The converter now fits its conversions within the period at tt and meets the typical SNDR row, but its done comes 1.1 ns later than the timing budget. At ss the time comparator's regeneration slows by about five times (doc/notes/tcomp_decision_time.md) and the SAR core needs 2.4 ns, and at ss and ff the coarse step leaves ctrim's range against the SAR LSB, so conv's trim search stops at both. Power, the step mismatch and CI's running time are the other open items; doc/design_review.rst has the run behind each finding of both reviews.
+The converter fits its conversions within the period at tt and ff, but its done comes later than the timing budget, by about 0.5 ns at ff. At ss the time comparator's regeneration slows by about five times (doc/notes/tcomp_decision_time.md) and the SAR core needs 2.4 ns. ctrim now covers the coarse-to-fine ratio at every corner, but the three coarse steps differ by up to 10% at ss. Power, the step mismatch and CI's running time are the other open items; doc/design_review.rst has the run behind each finding of both reviews.
 
 ## Setting up and running
 
@@ -66,6 +68,7 @@ make test           # the tests alone, after make build
 | `make corners` | conv at every corner |
 | `make mc` | sarsteps and coarsesteps with 20 fixed-seed mismatch samples at tt |
 | `make wake` | power-down release with a DC input at two clock phases |
+| `signoff sim signoff/jontra.toml missed_done --corner tt` | one conversion whose done never comes: forced reset and recovery |
 | `make test` | the measurement code's tests and the logic bench in Icarus |
 | `make core`, `make model` | not built yet (see `signoff/pending`) |
 

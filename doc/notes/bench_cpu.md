@@ -25,4 +25,4 @@ The second cut's converter took about 16 s of CPU a simulated nanosecond at relt
 | coarsesteps, one mismatch sample | 25 | about 2.2 |
 | missed_done, tt | 54 | about 12 |
 
-A whole sign-off thus needs about 600 CPU-minutes, about 80 minutes on 8 cores, against the 240 of the budget. The rest has to come from fewer transistors and fewer events in the converter, or from a shorter wake bench.
+A whole sign-off thus needs about 600 CPU-minutes, about 80 minutes on 8 cores, against the 240 of the budget. Two cuts follow from that. wake watches its late-phase release for 50 ns (10 periods) and its early-phase release for 155 ns, since the long run alone shows that the code holds. conv's segments and DC run and wake's runs stop at the first forced reset (a bench B source follows rst_force from 2 ns on, and `stop when` ends the run there), because a lost conversion spoils the record anyway: at ss, where done comes after the period, both benches end within a few periods. A 36 ns run at tt with one done held low stopped at the forced reset and reported it; a 22 ns run without it ran through. The rest has to come from fewer transistors and fewer events in the converter.
