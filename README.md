@@ -26,7 +26,7 @@ Every figure comes from the schematic (no block is drawn yet), nominal, from han
 |---|---|---|---|
 | SNDR at typical | at least 33 dB | 33.7 dB (trim 11, ctrim 4; HD2 -41.3 dBc) | conv, tt |
 | SNDR at every corner | at least 31 dB | 34.7 dB at ff (trim 9, ctrim 6; HD3 -44.5 dBc); at ss the trim search ran through in the step decks (sarsteps, coarsesteps at ss), and conversions are expected to run past the period, as the SAR core alone needs 2.4 ns after the later residue edge | conv, tt, ff; sarsteps, coarsesteps, sar_timing, ss |
-| Power at typical | at most 1 mW | 1.13 mW analog with ibias; the logic's share, 0.16 mW in the last session, was still being simulated when this was written | conv, tt |
+| Power at typical | at most 1 mW | 1.29 mW (1.13 analog with ibias, 0.16 logic) | conv, tt |
 | Wake-up | at most 50 ns | 14.7 ns at tt before this cut's changes (settled code 47); not run since | wake, tt |
 | Power-down current at ff | at most 10 uA | 8.98 uA before this cut's ctrim change, which moves the coarse line's feed by a few nA | pdcur, ff |
 | SDT step mismatch, extracted | sigma at most 3 ps | core not drawn; on the schematic 12.5, 11.3, 6.5, 5.0 ps (200, 100, 50, 25 ps steps), 9.6, 7.1, 6.4 ps on the second path | sarsteps, tt, 20 samples |
