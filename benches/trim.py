@@ -123,6 +123,9 @@ def search():
         sar, sar_brackets = sar.result()
         coarse, coarse_brackets = coarse.result()
         measured = {code: future.result() for code, future in spans.items()}
+    for deck, got in (("sarsteps", sar), ("coarsesteps", coarse)):
+        if got["failed_checks"] != 0:
+            raise SimulationError(f"trim search: {deck} failed {got['failed_checks']:.0f} of its checks")
     lsb = sar["sar_lsb_ps"]
     mean = (coarse["step1_ps"] + coarse["step2_ps"] + coarse["step3_ps"]) / 3
     # the coarse step goes as 1/current
@@ -136,7 +139,6 @@ def search():
     offset = measured[low] - slope * inverse[low]
     predicted = {code: offset + slope / ramp_current(code) for code in range(16)}
     trim = nearest_code(predicted, target)
-    # sar_failed_checks and coarse_failed_checks go on; a failed check no longer voids a step deck
     figures = {name if name.startswith("sar_") else f"sar_{name}": value for name, value in sar.items()}
     figures.update({f"coarse_{name}": value for name, value in coarse.items()})
     figures["coarse_mean_step_ps"] = mean
