@@ -13,7 +13,12 @@ PERIOD = 5e-9
 VCM = 0.85
 FIRST_EDGE = 1e-9                             # clk edges at FIRST_EDGE + k * PERIOD
 FIRST_CONVERSION = 2                          # reset released before edge 0, pd_a falls at edge 1
-STEP = os.environ.get("JONTRA_STEP", "10p")   # maximum time step, from the convergence check
+# maximum time step and truncation tolerance of the converter decks, from the convergence
+# check (doc/notes/time_step.md); ngspice cuts trtol to 1 when the logic's XSPICE devices are
+# in a deck, and xtrtol keeps it at the default of 7
+STEP = os.environ.get("JONTRA_STEP", "7p")
+XTRTOL = 7
+SPAN_STEP = "10p"                             # VTC span decks, which hold no XSPICE device
 JOBS = int(os.environ.get("JONTRA_JOBS", "4"))  # ngspice runs at once in one bench
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
@@ -220,6 +225,7 @@ end
 .control
 set num_threads=1
 save {' '.join(sorted(saved))}
+option xtrtol={XTRTOL}
 {pause}tran {STEP} {stop:.4e} uic
 {flag}{measures}{written}.endc
 .end

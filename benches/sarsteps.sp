@@ -38,16 +38,18 @@ cs0 s0 0 3f
 set num_threads=1
 * every run starts from the same operating point (the edges come after it); the first Newton
 * attempt misses it and gmin stepping finds it, so start with gmin stepping
-option noopiter
+option noopiter klu
 * thresholds, in order: 200, 300, 350, 375 (decisions 1), 100, 50, 25 (decisions 0)
 * q_bit: decision judged (3 is sar3); q_side: +1 above the threshold before, -1 below
 * windows: the first threshold anywhere the gain trim can match (0.65 to 1.35 of the sink
 * current gives 130 to 310 ps); a later one 0.04 to 1.96 of its step beyond the threshold
 * before, with the steps scaled by the first
 * Each window is a grid of q_m cells (0.78 ps, then 1 ps times the first threshold over 200 ps),
-* whose cell is the bracket that each search ends in. A search starts at cell q_ic (200 ps, or
-* the step beyond the threshold before), steps out by q_g cells, doubling, until it has seen
-* both decisions, then halves its bracket down to one cell.
+* on which every probe lies. A search starts at cell q_ic (200 ps, or
+* the step beyond the threshold before) and steps out by q_g cells, doubling, or farther where
+* the probes' q_y point, until it has seen both decisions; then false position on q_y (Illinois)
+* narrows its bracket down to q_span cells. The threshold is where q_y, interpolated between the
+* bracket's ends, is zero (doc/notes/step_bench_search.md).
 let q_thr = vector(7)
 let q_lo = vector(7)
 let q_hi = vector(7)
@@ -151,6 +153,24 @@ let q_gap = 0
 let q_cell = 0
 let q_prev = 0
 let q_scale = 1
+* regeneration time constant of the comparators at tt, for placing probes only
+let q_tau = 35e-12
+let q_tref = 0
+let q_sec = 0
+let q_xe = 0
+let q_z = 0
+let q_y = 0
+let q_ylo = 0
+let q_yhi = 0
+let q_pp = 0
+let q_yp = 0
+let q_pq = 0
+let q_yq = 0
+let q_last = 0
+let q_ylo0 = 0
+let q_yhi0 = 0
+* a search ends in a bracket of at most q_span cells, both of whose ends were probed
+let q_span = 4
 while q_k < 7
   if q_k > 0
     if q_k = 4
@@ -175,23 +195,51 @@ while q_k < 7
   let q_gap = q_g[q_k]
   let q_p = q_ic[q_k]
   let q_i = 0
-  while q_ihi - q_ilo > 1
+  let q_last = 0
+  while q_ihi - q_ilo > q_span
     if q_i > 0
       if q_lop * q_hip > 0
-        let q_p = floor((q_ilo + q_ihi) / 2)
+        * both decisions seen: false position on q_y, the end kept twice running halved
+        let q_xe = q_ilo + (q_ihi - q_ilo) * q_ylo / (q_ylo - q_yhi)
+        let q_p = floor(q_xe + 0.5)
       else
+        * one decision seen: out by the gap, doubling, or farther to where the line through
+        * the last two probes meets zero, up to four gaps
+        let q_sec = 0
+        if q_i > 1
+          if abs(q_yp - q_yq) > (1e-3 * abs(q_yp))
+            let q_xe = q_pp - q_yp * (q_pp - q_pq) / (q_yp - q_yq)
+            let q_sec = 1
+          end
+        end
         if q_hip = 0
           let q_p = q_ilo + q_gap
+          if q_sec = 1
+            if q_xe > q_p
+              let q_p = floor(q_xe) + 1
+            end
+          end
+          if q_p > q_ilo + 4 * q_gap
+            let q_p = q_ilo + 4 * q_gap
+          end
         else
           let q_p = q_ihi - q_gap
+          if q_sec = 1
+            if q_xe < q_p
+              let q_p = floor(q_xe)
+            end
+          end
+          if q_p < q_ihi - 4 * q_gap
+            let q_p = q_ihi - 4 * q_gap
+          end
         end
         let q_gap = 2 * q_gap
-        if q_p > q_ihi - 1
-          let q_p = floor((q_ilo + q_ihi) / 2)
-        end
-        if q_p < q_ilo + 1
-          let q_p = floor((q_ilo + q_ihi) / 2)
-        end
+      end
+      if q_p > q_ihi - 1
+        let q_p = q_ihi - 1
+      end
+      if q_p < q_ilo + 1
+        let q_p = q_ilo + 1
       end
     end
     let q_mid = q_wlo[q_k] + q_p * q_cell
@@ -382,18 +430,49 @@ while q_k < 7
     if q_bit[q_k] = 1
       let q_got = q_b1
     end
+    * q_y: the decision's sign, scaled by how long the judged comparator took; near the
+    * threshold its time grows as tau ln(1/|r - threshold|), so q_y is nearly linear in r
+    * the first run waits for done; its comparator's time is read from the waves
+    if q_k + q_i = 0
+      let q_z = (v(xs.d1e) gt 0.6) + (v(xs.d1l) gt 0.6)
+      let q_t1 = vecmin(time + (q_z lt 0.5))
+    end
+    if q_i = 0
+      let q_tref = q_t1
+    end
+    let q_y = (2 * q_got - 1) * exp((q_tref - q_t1) / q_tau)
+    let q_pq = q_pp
+    let q_yq = q_yp
+    let q_pp = q_p
+    let q_yp = q_y
     if q_got = 1
+      if q_last > 0
+        let q_ylo = q_ylo / 2
+      end
       let q_ihi = q_p
+      let q_yhi = q_y
+      let q_yhi0 = q_y
       let q_hip = 1
+      let q_last = 1
     else
+      if q_last < 0
+        let q_yhi = q_yhi / 2
+      end
       let q_ilo = q_p
+      let q_ylo = q_y
+      let q_ylo0 = q_y
       let q_lop = 1
+      let q_last = -1
     end
     let q_i = q_i + 1
   end
   let q_lo[q_k] = q_wlo[q_k] + q_ilo * q_cell
   let q_hi[q_k] = q_wlo[q_k] + q_ihi * q_cell
   let q_thr[q_k] = (q_lo[q_k] + q_hi[q_k]) / 2
+  if q_lop * q_hip > 0
+    let q_xe = q_ilo + (q_ihi - q_ilo) * q_ylo0 / (q_ylo0 - q_yhi0)
+    let q_thr[q_k] = q_wlo[q_k] + q_xe * q_cell
+  end
   * both decisions seen: no end of the bracket may still be its window's
   if q_lop = 0
     echo "sarsteps: threshold $&q_k at the low edge of its window"

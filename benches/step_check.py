@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-# Time step of the converter benches: one conv segment at the working maximum step and at
-# a fine one; the input time tp - tn of every conversion must agree within 0.2 ps, and the
+# Time step of the converter benches: one conv segment at the working maximum step and
+# tolerances, and at a 2 ps step, reltol 1e-4 and the trtol of 1 that ngspice sets for
+# XSPICE decks; the input time tp - tn of every conversion must agree within 0.2 ps, and the
 # differences of p, n and done are printed. Run by hand
 # (python3 benches/step_check.py TRIM CTRIM [CONVERSIONS]) under the SIGNOFF_* environment
 # that conv gets; CONVERSIONS shortens the segment. The result goes into doc/notes/time_step.md.
@@ -18,7 +19,8 @@ from jontra_meas import records  # noqa: E402
 from jontra_meas.edges import first_rising  # noqa: E402
 from jontra_meas.ngspice import run  # noqa: E402
 
-STEPS = ("10p", "2p")
+STEPS = (converter.STEP, "2p")
+REFERENCE = "option reltol=1e-4\n"
 LIMIT_PS = 0.2
 
 
@@ -29,7 +31,9 @@ def edges(step, trim, ctrim, conversions=PER_SEGMENT):
     stop = converter.edge(first + conversions) + converter.PERIOD / 2
     deck = converter.converter_deck(name, sine_inputs(0), trim, ctrim, stop,
                                     {"edges": ["v(xcore.p)", "v(xcore.n)", "v(xcore.done)"]})
-    deck = deck.replace(f"tran {converter.STEP} ", f"tran {step} ")
+    if step != converter.STEP:
+        deck = deck.replace(f"option xtrtol={converter.XTRTOL}\n", REFERENCE)
+        deck = deck.replace(f"tran {converter.STEP} ", f"tran {step} ")
     folder = converter.WORK / name
     run(deck, folder, name)
     waves = records.read_wrdata(folder / f"{name}_edges.txt")

@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from converter import (CORE, FIRST_CONVERSION, HEADER, JOBS, NETLIST, ROOT, STEP, VCM, VDD, WORK, bias_ic, clock,
+from converter import (CORE, FIRST_CONVERSION, HEADER, JOBS, NETLIST, ROOT, SPAN_STEP, VCM, VDD, WORK, bias_ic, clock,
                        edge, head, supplies, trims)
 from jontra_meas.ngspice import SimulationError, run, values
 from jontra_meas.trim import nearest_code
@@ -59,7 +59,7 @@ vrf rst_force 0 0
 """ + CORE + "cload_therm therm2 0 3f\n" + ic + f""".control
 set num_threads=1
 save v(xcore.p) v(xcore.n)
-tran {STEP} {edge(start + 7):.4e} uic
+tran {SPAN_STEP} {edge(start + 7):.4e} uic
 {measures}let q_a = ((q_pp1 - q_np1) - (q_pm1 - q_nm1)) * 1e12
 let q_b = ((q_pp2 - q_np2) - (q_pm2 - q_nm2)) * 1e12
 echo "span_ps = $&q_b"

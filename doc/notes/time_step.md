@@ -25,3 +25,21 @@ On the second cut the time points of a conv transient come from Newton rejection
 | 20 ps, reltol 1e-3, trapezoidal | 177 | 0.70 | 4.1 | 23 |
 
 The project's options are now reltol 2e-4 at a 10 ps step: the input time stays within the 0.2 ps limit for two thirds of the CPU time. Without the logic's co-simulation the same 20 ns took 10440 iterations instead of 17149, so a third of the converter's time points follow the digital events.
+
+## XSPICE truncation tolerance
+
+ngspice sets trtol to 1 in place of 7 whenever a deck holds XSPICE devices, as every converter deck does for the logic's co-simulation ("Reducing trtol to 1 for xspice 'A' devices" in each log). That, not the logic's events, made the converter decks take a third more iterations than decks without the logic: dropping the seven code outputs' bridges and buffers from a segment left the iteration count within 1%. The option xtrtol sets the tolerance that such decks use.
+
+Copies of the first 32 ns of conv segment 0 at tt (trim 11, ctrim 4, five conversions compared, two to four other runs on the machine) were run against a reference at a 2 ps step, reltol 1e-4 and trtol 1; reltol was 2e-4 in the others.
+
+| Run | Iterations | Accepted / rejected points | User CPU (s) | p - n (ps) | Coarse tap edges (ps) | done (ps) |
+|---|---|---|---|---|---|---|
+| 10 ps, trtol 1 (the last cut's setting) | 23302 | 5148 / 1700 | 432 | 0.15 | 6.5 | 13 |
+| 10 ps, xtrtol 7 | 12403 | 3443 / 92 | 234 | 0.26 | 10.6 | 45 |
+| 10 ps, xtrtol 3 | 15566 | 3798 / 687 | 295 | 0.51 | 8.5 | 39 |
+| 20 ps, xtrtol 7 | 11845 | 2398 / 649 | 206 | 0.88 | 12.1 | 63 |
+| 10 ps, xtrtol 7, reltol 1e-4 | 14890 | | 296 | 0.47 | | 32 |
+| 7 ps, xtrtol 7 | 16254 | 4765 / 53 | 323 | 0.08 | 2.5 | 29 |
+| 5 ps, xtrtol 7 | 20942 | 6558 / 21 | 400 | 0.10 | 2.7 | 14 |
+
+With trtol at 7 the maximum step sets the time points again, and a 10 ps step misses the 0.2 ps limit; 7 ps meets it with a third fewer iterations than the last cut's setting. The converter decks now run at 7 ps with xtrtol 7; the VTC span decks of the trim search, which hold no XSPICE device, stay at 10 ps. done moves by up to 29 ps against 13, which the timing figures carry as error.
