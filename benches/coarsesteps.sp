@@ -39,7 +39,7 @@ xnl ll l 0 0 sg13_lv_nmos w=1.5u l=0.13u
 set num_threads=1
 * every run starts from the same operating point (the edges come after it); the first Newton
 * attempt misses it and gmin stepping finds it, so start with gmin stepping
-option noopiter
+option noopiter klu
 * thresholds at -400, 0 and +400 ps, judged by c0, c1 and c2; windows 0.4 to 1.6 times
 * -400 and +400 ps, and +-240 ps about 0, which cover the coarse line over corners and ctrim.
 * Each window is a grid of 64 cells of 7.5 ps: the probes need only the side of the threshold.

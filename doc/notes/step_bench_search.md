@@ -12,4 +12,4 @@ Against the searches that ended in one-cell brackets (tt, the nominal circuit an
 | sample 1 | 38 to 25 | 655 to 394 | 6 of 7; 0.23 ps outside | 0.73 ps |
 | sample 2 | 40 to 25 | 653 to 359 | 7 of 7 | 0.42 ps |
 
-The old answers carried up to half a cell (0.5 ps) of quantisation, so the two agree within what the old one resolved. The same change with the one-cell stop and no interpolation took 31 runs on both samples. KLU in place of the sparse solver took 4% off a nominal run with the same thresholds; a reltol of 5e-4 or 1e-3 took nothing off and moved one threshold by a cell. coarsesteps keeps its bisection: its residue probes must lie just beyond a one-cell bracket of 7.5 ps.
+The old answers carried up to half a cell (0.5 ps) of quantisation, so the two agree within what the old one resolved. The same change with the one-cell stop and no interpolation took 31 runs on both samples. KLU in place of the sparse solver took 4% off a nominal run with the same thresholds; a reltol of 5e-4 or 1e-3 took nothing off and moved one threshold by a cell. coarsesteps keeps its bisection, since its residue probes must lie just beyond a one-cell bracket of 7.5 ps: the same probe placement there left its runs as they were (32 on samples 1 and 2 together, 12 nominal, the same steps to 0.001 ps). It takes KLU as well.
