@@ -75,7 +75,7 @@ has not been made says so. Figures come from the schematic unless they say other
      - minor
      - Nothing checked that a 10 ps time step resolves 1 ps.
      - One segment at 10 ps and at 2 ps, compared.
-     - The first 32 ns of conv's segment 0 at tt, against a 2 ps step at reltol 1e-4: the input time within 0.12 ps at 10 ps and reltol 1e-4, 0.14 ps at reltol 2e-4 (now the project's setting, for two thirds of the CPU), 0.37 ps at reltol 1e-3 (time_step.md).
+     - The first 32 ns of conv's segment 0 at tt, against a 2 ps step at reltol 1e-4 and trtol 1: the input time within 0.15 ps at 10 ps and reltol 2e-4 (the last cut's setting), 0.26 ps with ngspice's trtol kept at 7 on that step, and 0.08 ps at 7 ps with trtol 7, now the project's setting, for a third fewer iterations (time_step.md).
    * - S1
      - serious
      - (second review, case 1) The TDC reset cleared therm and sar before the routed flip-flops, behind their clock tree, were clocked; the capture clock pulse was 0.15 ns.
@@ -148,7 +148,7 @@ named with ``signoff sim`` at the corner given.
      - fatal
      - conv never finished within its time limit in CI.
      - Four segments of sixteen conversions from the operating point, the bias nodes held for the first 2 ns, and the time step from the convergence check (time_step.md).
-     - A segment of the second cut took about 20 CPU-minutes at tt at reltol 1e-4; at reltol 2e-4 about 13. conv and wake at one corner share one trim search, and the step decks stop each run after the decision they judge. CI still needs more than its 30 minutes (pending: ci-time).
+     - A segment of the second cut took about 20 CPU-minutes at tt at reltol 1e-4; at reltol 2e-4 about 13. conv and wake at one corner share one trim search, and the step decks stop each run after the decision they judge. The CI run of the second cut still timed out at 120 minutes; the converter decks now keep trtol at 7, and sarsteps places its probes by the comparators' decision time, 25 runs a mismatch sample in place of 38 to 40 (bench_cpu.md, step_bench_search.md). CI still needs about twice its 30 minutes (pending: ci-time).
    * - F9
      - serious
      - One segment drew 1.19 mW before the logic.

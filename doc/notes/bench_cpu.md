@@ -26,3 +26,18 @@ The second cut's converter took about 16 s of CPU a simulated nanosecond at relt
 | missed_done, tt | 54 | about 12 |
 
 A whole sign-off thus needs about 600 CPU-minutes, about 80 minutes on 8 cores, against the 240 of the budget. Two cuts follow from that. wake watches its late-phase release for 50 ns (10 periods) and its early-phase release for 155 ns, since the long run alone shows that the code holds. conv's segments and DC run and wake's runs stop at the first forced reset (a bench B source follows rst_force from 2 ns on, and `stop when` ends the run there), because a lost conversion spoils the record anyway: at ss, where done comes after the period, both benches end within a few periods. A 36 ns run at tt with one done held low stopped at the forced reset and reported it; a 22 ns run without it ran through. The rest has to come from fewer transistors and fewer events in the converter.
+
+## Third cut
+
+The CI run of the second cut did not finish within its 120 minutes. Two causes stood out. ngspice ran every converter deck at trtol 1, as it does whenever XSPICE devices are present, and a mismatch sample of sarsteps took about 11 CPU-minutes (628 s alone on the machine for sample 1, 38 runs of 15 to 17 s, each about 270 Newton iterations of operating point and a transient of 1 to 2.3 ns). The converter decks now keep trtol at 7 on a 7 ps step (time_step.md: a third fewer iterations, the input time closer to the reference than before), and sarsteps places its probes by the comparators' decision time (step_bench_search.md: 25 runs a sample in place of 38 to 40, about 6 CPU-minutes).
+
+Runs at tt on this cut, with eight to twelve simulations sharing the 8 cores:
+
+| Run | Wall time |
+|---|---|
+| conv, whole bench (trim search, four segments, DC run, logic power) | 43 min |
+| one conv segment (96 ns) | 16.5 min |
+| wake, whole bench (search shared with conv) | 37 min |
+| sarsteps, nominal / mismatch sample | 3.9 / 6.0 to 6.6 min |
+
+The logic power run (the synthesised netlist on the kit's cells over the whole record) takes about 10 minutes after the segments; a 50 or 100 ps maximum step in place of 20 ps did not shorten it, as its edges set the time points. A whole sign-off now needs about 490 CPU-minutes by these figures: conv about 85 a corner at tt and ff and 25 at ss, where it stops at the first forced reset; wake about 45 at tt and ff; 20 sarsteps samples about 120; 20 coarsesteps samples about 50. That is about an hour on 8 cores, twice the budget.
