@@ -40,4 +40,4 @@ Runs at tt on this cut, with eight to twelve simulations sharing the 8 cores:
 | wake, whole bench (search shared with conv) | 37 min |
 | sarsteps, nominal / mismatch sample | 3.9 / 6.0 to 6.6 min |
 
-The logic power run (the synthesised netlist on the kit's cells over the whole record) takes about 10 minutes after the segments; a 50 or 100 ps maximum step in place of 20 ps did not shorten it, as its edges set the time points. A whole sign-off now needs about 490 CPU-minutes by these figures: conv about 85 a corner at tt and ff and 25 at ss, where it stops at the first forced reset; wake about 45 at tt and ff; 20 sarsteps samples about 120; 20 coarsesteps samples about 50. That is about an hour on 8 cores, twice the budget.
+The logic power run (the synthesised netlist on the kit's cells over the whole record) took about 13 minutes of wall time after the segments. Copies at a 50 and a 100 ps maximum step in place of 20 ps took 544 and 475 s of CPU with two other runs on the machine, and gave dvdd currents of 133.05 and 132.90 uA against 133.15; the 20 ps run was not timed alone, so the step stays. A whole sign-off now needs about 490 CPU-minutes by these figures: conv about 85 a corner at tt and ff and 25 at ss, where it stops at the first forced reset; wake about 45 at tt and ff; 20 sarsteps samples about 120; 20 coarsesteps samples about 50. That is about an hour on 8 cores, twice the budget.
