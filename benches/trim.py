@@ -168,18 +168,25 @@ def search_key():
 
 
 def shared_search():
-    """search(), or the result that the other bench's search left for the same key."""
+    """search(), or the result that the other bench's search left for the same key; a search
+    that failed fails again with its own message, without running twice."""
     CACHE.mkdir(parents=True, exist_ok=True)
     key = search_key()
     result = CACHE / f"{key}.json"
     with open(CACHE / f"{key}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         if result.exists():
-            print(f"trim search: result of the same search, {result.relative_to(ROOT)}")
+            print(f"trim search: result of the same search, {result}")
             fields = json.loads(result.read_text())
+            if "error" in fields:
+                raise SimulationError(fields["error"])
             fields["spans"] = {int(code): span for code, span in fields["spans"].items()}
             return Search(**fields)
-        found = search()
+        try:
+            found = search()
+        except (SimulationError, ValueError) as error:
+            result.write_text(json.dumps({"error": str(error)}))
+            raise
         fields = dataclasses.asdict(found)
         fields["spans"] = {str(code): span for code, span in found.spans.items()}
         result.write_text(json.dumps(fields))

@@ -20,35 +20,35 @@ Jontra is a 6-bit, 200 MS/s two-step time-domain ADC in IHP SG13G2, built from 1
 
 ## Results
 
-Every figure comes from the schematic (no block is drawn yet), nominal, from hand runs of the bench named with `signoff sim` at the corner given (tt on this cut; ss and ff on the last cut unless said); `signoff run signoff/jontra.toml` remakes them all, and `signoff/pending` lists what is not met.
+Every figure comes from the schematic (no block is drawn yet), nominal unless a sample count is given, from the whole `signoff run` of this cut on a clean clone (CI's command, 97 minutes on 8 cores) unless the run says otherwise; `signoff run signoff/jontra.toml` remakes them all, and `signoff/pending` lists what is not met.
 
 | Row of the specification | Limit | Figure now | Run |
 |---|---|---|---|
 | SNDR at typical | at least 33 dB | 34.3 dB (trim 11, ctrim 4; HD3 -51.8 dBc, SFDR 42.2 dB) | conv, tt |
-| SNDR at every corner | at least 31 dB | 34.7 dB at ff (trim 9, ctrim 6; HD3 -44.5 dBc); at ss the trim search ran through in the step decks (sarsteps, coarsesteps at ss), and conversions are expected to run past the period, as the SAR core alone needs 2.4 ns after the later residue edge | conv, tt, ff; sarsteps, coarsesteps, sar_timing, ss |
+| SNDR at every corner | at least 31 dB | 34.3 dB at tt, 34.8 dB at ff (trim 9, ctrim 6; HD3 -45.4 dBc); at ss the trim search stops, since the coarse step wants a ctrim code beyond 0 (doc/notes/ctrim_range.md), and the SAR core alone needs 2.4 ns after the later residue edge (sar_timing, last cut) | conv |
 | Power at typical | at most 1 mW | 1.29 mW (1.13 analog with ibias, 0.16 logic) | conv, tt |
-| Wake-up | at most 50 ns | 17.4 ns at tt (settled code 47; 14.7 ns for a release 0.3 ns after an edge, 17.4 ns at 2.6 ns); ff not run on this cut | wake, tt |
-| Power-down current at ff | at most 10 uA | 8.98 uA before this cut's ctrim change, which moves the coarse line's feed by a few nA | pdcur, ff |
-| SDT step mismatch, extracted | sigma at most 3 ps | core not drawn; on the schematic 12.5, 11.3, 6.5, 5.0 ps (200, 100, 50, 25 ps steps), 9.6, 7.1, 6.4 ps on the second path | sarsteps, tt, 20 samples |
+| Wake-up | at most 50 ns | 17.4 ns at tt and at ff (settled code 47; 14.7 ns for a release 0.3 ns after an edge, 17.4 ns at 2.6 ns); at ss the trim search stops as for conv | wake |
+| Power-down current at ff | at most 10 uA | 7.78 uA | pdcur, ff |
+| SDT step mismatch, extracted | sigma at most 3 ps | core not drawn; on the schematic 12.5, 11.2, 6.5, 4.9 ps (200, 100, 50, 25 ps steps), 9.6, 7.2, 6.2 ps on the second path | sarsteps, tt, 20 samples |
 | Coarse step mismatch | sigma at most 3 ps | 43.1, 25.1, 33.3 ps | coarsesteps, tt, 20 samples |
 | DNL, INL from the model | 0.5, 0.75 LSB | model not built | model |
 
 | Block figure | Value | Run |
 |---|---|---|
-| SAR steps, both decision paths | 206.8, 103.4, 51.7, 25.2 ps; 104.6, 51.9, 25.9 ps at tt; 216.5, 106.6, 49.3, 22.2 ps and 107.7, 50.3, 21.1 ps at ss; 215.7, 107.3, 55.5, 25.3 ps and 109.5, 56.6, 28.6 ps at ff | sarsteps |
-| Coarse steps, p and n to e and l, ctrim 3 | 406.1, 398.4, 400.5 ps at tt; 484.2, 439.8, 442.5 ps at ss; 387.5, 401.8, 405.8 ps at ff (the narrow p+800 tap, ctrim_range.md) | coarsesteps in conv's trim search |
-| Trim search | tt: trim 11, ctrim 4, coarse step 413.8 ps for a SAR LSB of 25.91 ps; ff (last cut): trim 9, ctrim 6, 437.0 ps for 27.35 ps | conv |
-| Comparator decision, 10 / 1 / 0.15 ps input | 134, 223, 330 ps at tt; 233, 459, 605 ps at ss; 93, 127, 150 ps at ff | sar_timing |
-| Leg margin of decision 1, 10 / 1 / 0.15 ps | 107, 18, -90 ps at tt; 156, -71, -217 ps at ss; 80, 45, 22 ps at ff | sar_timing |
-| SAR core, later residue edge to done | 1.57 ns at tt, 2.38 ns at ss, 1.16 ns at ff (residue 100 ps) | sar_timing |
-| done and capture clock after the edge, sine | latest done 4.36 ns and capture margin 0.29 ns at tt; latest done 3.73 ns and capture margin 1.03 ns at ff (budgets 3.3 ns at tt, 3.2 ns at ff, margin 0.35 ns) | conv |
-| Coarse taps, first to last conversion of the record | -0.25, +0.58, +0.20% at tt; +0.7, +1.9, +1.3% at ff (n+400, p+400, p+800); after a wake release +1.7, +0.35, +0.25% at tt | conv, wake |
+| SAR steps, both decision paths | 206.8, 103.4, 51.7, 25.2 ps; 104.6, 51.9, 25.9 ps at tt; 216.5, 106.6, 49.3, 22.2 ps and 107.7, 50.3, 21.1 ps at ss; 215.7, 107.3, 55.5, 25.3 ps and 109.5, 56.6, 28.6 ps at ff | sarsteps; ss and ff alone on the last cut |
+| Coarse steps, p and n to e and l, ctrim 3 | 406.1, 398.4, 400.5 ps at tt; 484.2, 439.8, 442.5 ps at ss; 387.5, 401.8, 405.8 ps at ff (the narrow p+800 tap, ctrim_range.md) | coarsesteps in conv's trim search; ss and ff on the last cut |
+| Trim search | tt: trim 11, ctrim 4, coarse step 413.8 ps for a SAR LSB of 25.91 ps; ff: trim 9, ctrim 6; ss: stopped, 16 LSBs are 408.2 ps and code 0 gives 418.7 ps | conv |
+| Comparator decision, 10 / 1 / 0.15 ps input | 134, 223, 330 ps at tt; 233, 459, 605 ps at ss; 93, 127, 150 ps at ff | sar_timing, last cut |
+| Leg margin of decision 1, 10 / 1 / 0.15 ps | 107, 18, -90 ps at tt; 156, -71, -217 ps at ss; 80, 45, 22 ps at ff | sar_timing, last cut |
+| SAR core, later residue edge to done | 1.57 ns at tt, 2.38 ns at ss, 1.16 ns at ff (residue 100 ps) | sar_timing, last cut |
+| done and capture clock after the edge, sine | latest done 4.36 ns and capture margin 0.29 ns at tt; latest done 3.70 ns and capture margin 1.06 ns at ff (budgets 3.3 ns at tt, 3.2 ns at ff, margin 0.35 ns) | conv |
+| Coarse taps, first to last conversion of the record | -0.25, +0.58, +0.20% at tt; -0.28, +0.86, +0.27% at ff (n+400, p+400, p+800); after a wake release +1.7, +0.35, +0.25% at tt and +1.9, +0.17, +0.05% at ff | conv, wake |
 | DC check, +0.3 V and -0.3 V | 54 and 10 at tt and at ff (ideal 56 and 8) | conv |
-| Power at ff | 1.73 mW (1.47 analog with ibias, 0.26 logic) | conv, ff |
+| Power at ff | 1.74 mW (1.48 analog with ibias, 0.26 logic) | conv, ff |
 | Missed done (review case S2) | one rst_force pulse, no valid code until it ends, a valid code equal to the one before four periods after the lost conversion; the sampler tracks 4.73 ns after the forced reset | missed_done, tt |
-| Bias block in power-down, with ibias | 3.6 to 3.9 uA; no line moves at release | bias_trim, tt, ss, ff |
+| Bias block in power-down, with ibias | 3.6 to 3.9 uA; no line moves at release | bias_trim, tt, ss, ff, last cut |
 
-The converter fits its conversions within the period at tt and ff, but its done comes later than the timing budget, by about 1.1 ns at tt and 0.5 ns at ff. At ss the time comparator's regeneration slows by about five times (doc/notes/tcomp_decision_time.md) and the SAR core needs 2.4 ns. ctrim now covers the coarse-to-fine ratio at every corner, but the three coarse steps differ by up to 10% at ss. Power, the step mismatch and CI's running time (about 490 CPU-minutes against 240, doc/notes/bench_cpu.md) are the other open items; doc/design_review.rst has the run behind each finding of both reviews.
+The converter fits its conversions within the period at tt and ff, but its done comes later than the timing budget, by about 1.1 ns at tt and 0.5 ns at ff. At ss the time comparator's regeneration slows by about five times (doc/notes/tcomp_decision_time.md) and the SAR core needs 2.4 ns. ctrim does not reach the coarse-to-fine ratio at ss, where the trim search stops (its range ends 2.5% short), and the three coarse steps differ by up to 10% there. Power, the step mismatch and CI's running time (about 490 CPU-minutes against 240, doc/notes/bench_cpu.md) are the other open items; doc/design_review.rst has the run behind each finding of both reviews.
 
 ## Setting up and running
 

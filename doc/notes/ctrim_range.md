@@ -21,3 +21,7 @@ The same cause leaves the three coarse steps unequal away from tt, which ctrim c
 | ff | 387.5 | 401.8 | 405.8 | -4.0%, about 0.6 SAR LSB |
 
 The p+800 tap has to be rebuilt of legs as wide as the others' (issue of the corners).
+
+## At ss, third cut
+
+The CI run of the third cut stopped conv's and wake's trim search at ss: 16 SAR LSBs are 408.2 ps there, and the coarse step is 418.7 ps at code 0, the fastest. The SAR LSB at ss came out at 25.5 ps (sarsteps at ss: 216.5, 106.6, 49.3 and 22.2 ps), not the 26.7 ps of the table above, and the coarse steps at code 3 average 455.5 ps, so the ratio wants 1.12 of code 3's current where code 0 gives 1.095. The slow p+800 tap (step 1 at 484 ps) pulls the mean up by 14 ps, about half of the shortfall. Rebuilding that tap of wide legs, as above, and widening ctrim's range to about 0.87 to 1.17 with 4-unit steps are the two repairs; neither is made yet.
