@@ -12,7 +12,7 @@ from pathlib import Path
 from converter import (CORE, FIRST_CONVERSION, HEADER, JOBS, NETLIST, ROOT, SPAN_STEP, VCM, VDD, WORK, bias_ic, clock,
                        edge, head, supplies, trims)
 from jontra_meas.ngspice import SimulationError, run, values
-from jontra_meas.trim import nearest_code
+from jontra_meas.trim import TrimRangeError, nearest_code
 
 SEARCH_TRIM, SEARCH_CTRIM = 7, 3               # the step decks' own mid codes
 SPAN_CODES = (4, 11)
@@ -168,8 +168,11 @@ def search_key():
 
 
 def shared_search():
-    """search(), or the result that the other bench's search left for the same key; a search
-    that failed fails again with its own message, without running twice."""
+    """search(), or the result that the other bench's search left for the same key.
+
+    A trim out of its range is a result of the circuit, so it is kept too and fails the other
+    bench at once; any other failure (a simulation that did not run) is left to run again.
+    """
     CACHE.mkdir(parents=True, exist_ok=True)
     key = search_key()
     result = CACHE / f"{key}.json"
@@ -184,7 +187,7 @@ def shared_search():
             return Search(**fields)
         try:
             found = search()
-        except (SimulationError, ValueError) as error:
+        except TrimRangeError as error:
             result.write_text(json.dumps({"error": str(error)}))
             raise
         fields = dataclasses.asdict(found)

@@ -5,6 +5,9 @@ from pathlib import Path
 
 import pytest
 
+from jontra_meas.ngspice import SimulationError
+from jontra_meas.trim import TrimRangeError
+
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 
 
@@ -26,16 +29,20 @@ def trim(tmp_path, monkeypatch):
         sys.modules.pop(name, None)
 
 
-def test_failed_search_fails_again_without_running(trim, monkeypatch):
-    from jontra_meas.ngspice import SimulationError
-    from jontra_meas.trim import TrimRangeError
+def failing_search(trim, monkeypatch, error):
+    """Replaces the search by one that raises error; returns the list of its calls."""
     calls = []
 
-    def failing():
+    def search():
         calls.append(1)
-        raise TrimRangeError("target 408.2 lies beyond code 0")
+        raise error
 
-    monkeypatch.setattr(trim, "search", failing)
+    monkeypatch.setattr(trim, "search", search)
+    return calls
+
+
+def test_trim_out_of_range_fails_again_without_running(trim, monkeypatch):
+    calls = failing_search(trim, monkeypatch, TrimRangeError("target 408.2 lies beyond code 0"))
     with pytest.raises(TrimRangeError):
         trim.shared_search()
     with pytest.raises(SimulationError, match="beyond code 0"):
@@ -43,17 +50,19 @@ def test_failed_search_fails_again_without_running(trim, monkeypatch):
     assert len(calls) == 1
 
 
+def test_failed_simulation_runs_again(trim, monkeypatch):
+    calls = failing_search(trim, monkeypatch, SimulationError("ngspice stopped"))
+    for _ in range(2):
+        with pytest.raises(SimulationError):
+            trim.shared_search()
+    assert len(calls) == 2
+
+
 def test_changed_netlist_searches_again(trim, monkeypatch):
-    calls = []
-
-    def failing():
-        calls.append(1)
-        raise ValueError("no code")
-
-    monkeypatch.setattr(trim, "search", failing)
-    with pytest.raises(ValueError):
+    calls = failing_search(trim, monkeypatch, TrimRangeError("no code"))
+    with pytest.raises(TrimRangeError):
         trim.shared_search()
     Path(os.environ["SIGNOFF_NETLIST"]).write_text("* netlist\n.subckt x a b\n.ends\n")
-    with pytest.raises(ValueError):
+    with pytest.raises(TrimRangeError):
         trim.shared_search()
     assert len(calls) == 2
