@@ -52,7 +52,7 @@ The converter fits its conversions within the period at tt and ff, but its done 
 
 ## Setting up and running
 
-The project needs the `signoff` command, which judges every figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. ngspice 45 with the Icarus co-simulation library, Icarus Verilog, Yosys with read_slang and the IHP SG13G2 kit under `$PDK_ROOT` must be installed.
+The project needs the `signoff` command, which judges every figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. The CI run of this cut, in a fresh clone, ended `SIGNOFF OPEN jontra (not signed off)` after 97 minutes on 8 cores. ngspice 45 with the Icarus co-simulation library, Icarus Verilog, Yosys with read_slang and the IHP SG13G2 kit under `$PDK_ROOT` must be installed.
 
 On a fresh clone, the main job and the tests are:
 
