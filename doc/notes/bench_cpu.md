@@ -31,7 +31,7 @@ A whole sign-off thus needs about 600 CPU-minutes, about 80 minutes on 8 cores, 
 
 The CI run of the second cut did not finish within its 120 minutes. Two causes stood out. ngspice ran every converter deck at trtol 1, as it does whenever XSPICE devices are present, and a mismatch sample of sarsteps took about 11 CPU-minutes (628 s alone on the machine for sample 1, 38 runs of 15 to 17 s, each about 270 Newton iterations of operating point and a transient of 1 to 2.3 ns). The converter decks now keep trtol at 7 on a 7 ps step (time_step.md: a third fewer iterations, the input time closer to the reference than before), and sarsteps places its probes by the comparators' decision time (step_bench_search.md: 25 runs a sample in place of 38 to 40, about 6 CPU-minutes).
 
-Runs at tt on this cut, with eight to twelve simulations sharing the 8 cores:
+Runs at tt on this cut (schematic, signoff sim), with eight to twelve simulations sharing the 8 cores:
 
 | Run | Wall time |
 |---|---|

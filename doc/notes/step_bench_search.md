@@ -4,7 +4,7 @@ A mismatch sample of sarsteps took about 11 CPU-minutes (38 to 48 runs), and CI 
 
 So q_y, the decision's sign times exp(-t/35 ps), is nearly proportional to r minus the threshold over about 10 ps on either side. sarsteps now uses it to place probes (one step out to where the line through two probes on one side meets zero, then false position with the Illinois rule between the two sides) and stops at a bracket of four grid cells, both ends probed, the threshold being where q_y interpolated between them is zero. The windows, the edge check and every other check stand as before. The time constant only places probes and weights the interpolation; at ss, where it is longer, the search takes more runs but still ends in a probed bracket.
 
-Against the searches that ended in one-cell brackets (tt, the nominal circuit and mismatch samples 1 and 2, both decks run side by side):
+Against the searches that ended in one-cell brackets (sarsteps on the schematic at tt, the nominal circuit and mismatch samples 1 and 2, both decks run side by side with signoff sim):
 
 | | Runs | CPU, s (wall, shared machine) | Thresholds inside the old one-cell bracket | Largest difference from the old bracket's middle |
 |---|---|---|---|---|

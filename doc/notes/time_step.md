@@ -30,7 +30,7 @@ The project's options are now reltol 2e-4 at a 10 ps step: the input time stays 
 
 ngspice sets trtol to 1 in place of 7 whenever a deck holds XSPICE devices, as every converter deck does for the logic's co-simulation ("Reducing trtol to 1 for xspice 'A' devices" in each log). That, not the logic's events, made the converter decks take a third more iterations than decks without the logic: dropping the seven code outputs' bridges and buffers from a segment left the iteration count within 1%. The option xtrtol sets the tolerance that such decks use.
 
-Copies of the first 32 ns of conv segment 0 at tt (trim 11, ctrim 4, five conversions compared, two to four other runs on the machine) were run against a reference at a 2 ps step, reltol 1e-4 and trtol 1; reltol was 2e-4 in the others.
+Copies of the first 32 ns of conv segment 0 at tt (schematic, hand-edited copies of that run's deck) (trim 11, ctrim 4, five conversions compared, two to four other runs on the machine) were run against a reference at a 2 ps step, reltol 1e-4 and trtol 1; reltol was 2e-4 in the others.
 
 | Run | Iterations | Accepted / rejected points | User CPU (s) | p - n (ps) | Coarse tap edges (ps) | done (ps) |
 |---|---|---|---|---|---|---|
