@@ -109,7 +109,7 @@ foreach cc 0 3 7
   alter vc2 dc = c2*vddv
   op
   let rc = i(vlc)/i(vls)
-  let rideal = exp(0.94*ln((105 - 3*$cc)/94))
+  let rideal = exp(0.94*ln((111 - 4*$cc)/94))
   let rerr = 100*(rc/rideal - 1)
   echo "ratio_ctrim$cc = $&rc   ideal $&rideal   err_pct $&rerr"
 end

@@ -14,13 +14,14 @@ xp0 vbp_d vbp_d vdd vdd sg13_lv_pmos w=0.3u l=2u m=137    $ 0.88 nA units
 xps vbn_sdt vbp_d vdd vdd sg13_lv_pmos w=0.3u l=2u m=94   $ 82 nA
 xsd vbn_sdt vss bias_stack
 xcs vbn_sdt vss cap_cmim w=36.5u l=36.5u                  $ 2 pF: the legs' drains kick the line at every edge
-* coarse: 84 units plus 3, 6 and 12 on low ctrim bits, about 3% of speed a code from
-* 1.11 (code 0) to 0.90 (code 7) of sdt: the coarse-to-fine ratio moves by about 7% from ss to
-* ff (doc/notes/ctrim_range.md). The legs follow the stack current with an exponent of 0.94.
-xpc vbn_crs vbp_d vdd vdd sg13_lv_pmos w=0.3u l=2u m=84
-xpt0 dt0 vbp_d vdd vdd sg13_lv_pmos w=0.3u l=2u m=3
-xpt1 dt1 vbp_d vdd vdd sg13_lv_pmos w=0.3u l=2u m=6
-xpt2 dt2 vbp_d vdd vdd sg13_lv_pmos w=0.3u l=2u m=12
+* coarse: 83 units plus 4, 8 and 16 on low ctrim bits, about 4% of speed a code from
+* 1.18 (code 0) to 0.88 (code 7) of sdt: the coarse-to-fine ratio moves by about 15% from tt to
+* ss and 6% to ff (doc/notes/ctrim_range.md). The legs follow the stack current with an
+* exponent of 0.94.
+xpc vbn_crs vbp_d vdd vdd sg13_lv_pmos w=0.3u l=2u m=83
+xpt0 dt0 vbp_d vdd vdd sg13_lv_pmos w=0.3u l=2u m=4
+xpt1 dt1 vbp_d vdd vdd sg13_lv_pmos w=0.3u l=2u m=8
+xpt2 dt2 vbp_d vdd vdd sg13_lv_pmos w=0.3u l=2u m=16
 xst0 vbn_crs ctrim0 dt0 vdd sg13_lv_pmos w=0.3u l=1u             $ long, for leakage at ff
 xst1 vbn_crs ctrim1 dt1 vdd sg13_lv_pmos w=0.3u l=1u             $ long, for leakage at ff
 xst2 vbn_crs ctrim2 dt2 vdd sg13_lv_pmos w=0.3u l=1u             $ long, for leakage at ff
