@@ -41,6 +41,7 @@ Every figure comes from the schematic (no block is drawn yet), nominal unless a 
 | Comparator decision, 10 / 1 / 0.15 ps input | 134, 223, 330 ps at tt; 233, 459, 605 ps at ss; 93, 127, 150 ps at ff | sar_timing, last cut |
 | Leg margin of decision 1, 10 / 1 / 0.15 ps | 107, 18, -90 ps at tt; 156, -71, -217 ps at ss; 80, 45, 22 ps at ff | sar_timing, last cut |
 | SAR core, later residue edge to done | 1.57 ns at tt, 2.38 ns at ss, 1.16 ns at ff (residue 100 ps) | sar_timing, last cut |
+| SDT cell jitter (estimate from .noise) | 0.84, 0.77, 0.96 ps at tt, ss, ff for the SAR's slow stage-1 cell; 0.29 to 0.31 ps with every leg on; 2.7, 2.6, 2.9 ps for the coarse p+800 tap (doc/notes/jitter_estimate.md) | sdt_noise, signoff sim at each corner |
 | done and capture clock after the edge, sine | latest done 4.36 ns and capture margin 0.29 ns at tt; latest done 3.70 ns and capture margin 1.06 ns at ff (budgets 3.3 ns at tt, 3.2 ns at ff, margin 0.35 ns) | conv |
 | Coarse taps, first to last conversion of the record | -0.25, +0.58, +0.20% at tt; -0.28, +0.86, +0.27% at ff (n+400, p+400, p+800); after a wake release +1.7, +0.35, +0.25% at tt and +1.9, +0.17, +0.05% at ff | conv, wake |
 | DC check, +0.3 V and -0.3 V | 54 and 10 at tt and at ff (ideal 56 and 8) | conv |

@@ -32,6 +32,6 @@ xob y db vdd vss inv wp=1.2u wn=1u
 | candidate, ff | 58 / 99 / 132 | 115 / 74 / 40 | 1.11 |
 | NAND2 latch, tt | 134 / 216 / 277 | 107 / 24 / -36 | 1.57 |
 
-Its offset, from 20 mismatch samples of the comparator alone at tt, is 1.16 ps (1.93 ps at ss) against 2.1 ps for the NAND2 latch; its energy is 99 to 126 fJ a decision at tt against 72 to 83 fJ. It still misses the plan's 120 and 190 ps: at tt a 0.15 ps decision spends about 48 ps falling to the balance point, 115 ps regenerating (28 ps time constant) and 47 ps reaching the output, and the cross pair alone, with nothing attached, regenerates at 14 to 18 ps because the gate-drain overlap counts four times on each node. The budget needs a second look along with the candidate, which also has to be run in conv, coarsesteps and wake before it replaces the latch.
+Its offset, from 20 mismatch samples of the comparator alone at tt, is 1.16 ps (1.93 ps at ss) against 2.1 ps for the NAND2 latch; its energy is 99 to 126 fJ a decision at tt against 72 to 83 fJ. It still misses the plan's 120 and 190 ps: at tt a 0.15 ps decision spends about 48 ps falling to the balance point, 115 ps regenerating (28 ps time constant) and 47 ps reaching the output, and the cross pair alone, with nothing attached, regenerates at 14 to 18 ps because the gate-drain overlap counts four times on each node. The budget needs a second look. Run in conv, the candidate fired on the previous conversion's taps after each reset (tcomp_stale_fire.md), so the NAND2 latch stays until that is mended.
 
 sar_timing bisected its threshold at a 5 ps step, which put the threshold 0.15 ps low, so its "0.15 ps" input was about 0.01 ps and read too slow (266 against 181 ps for the candidate at tt). It now bisects at 1 ps; the NAND2 latch's figures of 330 and 605 ps in the README came from the 5 ps bisection.
