@@ -138,7 +138,7 @@ named with ``signoff sim`` at the corner given.
      - serious
      - The coarse line had other legs on another line than the SAR, and at ff its step was 17.5 SAR LSBs.
      - Every SDT cell carries 5 um of legs at L 1 um; a slower cell connects fewer of them (sdt_leg_drain.md). The coarse and residue cells run on a copy of the SAR line scaled by ctrim, built from the same units.
-     - The coarse-to-fine ratio moved 15.7, 16.9 and 14.8 SAR LSBs at the mid code from tt to ss and ff, outside ctrim's first range; ctrim now spans 0.90 to 1.11 (ctrim_range.md), and conv's search at ff chose ctrim 6 (coarse step 437.0 ps for a SAR LSB of 27.35 ps). The three coarse steps still differ by up to 10% at ss, where the narrow p+800 tap is slow; open.
+     - The coarse-to-fine ratio moved 15.7, 16.9 and 14.8 SAR LSBs at the mid code from tt to ss and ff, outside ctrim's first range, and the second range (0.90 to 1.11) still ended 2.5% short at ss. ctrim now spans 0.88 to 1.18 (ctrim_range.md), and conv's search in the CI run of this cut chose ctrim 4 at tt, 1 at ss and 6 at ff (coarse steps 406.5, 412.4 and 437.2 ps for SAR LSBs of 25.91, 25.51 and 27.33 ps). The three coarse steps still differ by up to 9% at ss, where the narrow p+800 tap is slow; open.
    * - F7
      - serious
      - done came 4.05 to 4.99 ns after the edge; each decision slowed the side that arrived first, so every window also covered the residue.

@@ -20,40 +20,40 @@ Jontra is a 6-bit, 200 MS/s two-step time-domain ADC in IHP SG13G2, built from 1
 
 ## Results
 
-Every figure comes from the schematic (no block is drawn yet), nominal unless a sample count is given, from the whole `signoff run` of this cut on a clean clone (CI's command, 97 minutes on 8 cores) unless the run says otherwise; `signoff run signoff/jontra.toml` remakes them all, and `signoff/pending` lists what is not met.
+Every figure comes from the schematic (no block is drawn yet), nominal unless a sample count is given, from the whole `signoff run` of this cut on a clean clone (CI's command, 100 minutes on 8 cores) unless the run says otherwise; `signoff run signoff/jontra.toml` remakes them all, and `signoff/pending` lists what is not met.
 
 | Row of the specification | Limit | Figure now | Run |
 |---|---|---|---|
-| SNDR at typical | at least 33 dB | 34.3 dB (trim 11, ctrim 4; HD3 -51.8 dBc, SFDR 42.2 dB) | conv, tt |
-| SNDR at every corner | at least 31 dB | 34.3 dB at tt, 34.8 dB at ff (trim 9, ctrim 6; HD3 -45.4 dBc); at ss the trim search stops, since the coarse step wants a ctrim code beyond 0 (doc/notes/ctrim_range.md), and the SAR core alone needs 2.4 ns after the later residue edge (sar_timing, last cut) | conv |
+| SNDR at typical | at least 33 dB | 34.6 dB (trim 11, ctrim 4; HD3 -58.5 dBc, SFDR 41.9 dB) | conv, tt |
+| SNDR at every corner | at least 31 dB | 34.6 dB at tt, 34.8 dB at ff (trim 9, ctrim 6; HD3 -45.4 dBc); at ss the trim search finds trim 12 and ctrim 1, but done comes after the next edge, so conv stops at the first forced reset; the SAR core alone needs 2.4 ns after the later residue edge there (sar_timing, last cut) | conv |
 | Power at typical | at most 1 mW | 1.29 mW (1.13 analog with ibias, 0.16 logic) | conv, tt |
-| Wake-up | at most 50 ns | 17.4 ns at tt and at ff (settled code 47; 14.7 ns for a release 0.3 ns after an edge, 17.4 ns at 2.6 ns); at ss the trim search stops as for conv | wake |
+| Wake-up | at most 50 ns | 17.4 ns at tt and at ff (settled code 47; 14.7 ns for a release 0.3 ns after an edge, 17.4 ns at 2.6 ns); at ss the reference run loses a done, as conv does | wake |
 | Power-down current at ff | at most 10 uA | 7.78 uA | pdcur, ff |
 | SDT step mismatch, extracted | sigma at most 3 ps | core not drawn; on the schematic 12.5, 11.2, 6.5, 4.9 ps (200, 100, 50, 25 ps steps), 9.6, 7.2, 6.2 ps on the second path | sarsteps, tt, 20 samples |
-| Coarse step mismatch | sigma at most 3 ps | 43.1, 25.1, 33.3 ps | coarsesteps, tt, 20 samples |
+| Coarse step mismatch | sigma at most 3 ps | 41.3, 24.3, 32.3 ps | coarsesteps, tt, 20 samples |
 | DNL, INL from the model | 0.5, 0.75 LSB | model not built | model |
 
 | Block figure | Value | Run |
 |---|---|---|
 | SAR steps, both decision paths | 206.8, 103.4, 51.7, 25.2 ps; 104.6, 51.9, 25.9 ps at tt; 216.5, 106.6, 49.3, 22.2 ps and 107.7, 50.3, 21.1 ps at ss; 215.7, 107.3, 55.5, 25.3 ps and 109.5, 56.6, 28.6 ps at ff | sarsteps; ss and ff alone on the last cut |
-| Coarse steps, p and n to e and l, ctrim 3 | 406.1, 398.4, 400.5 ps at tt; 484.2, 439.8, 442.5 ps at ss; 387.5, 401.8, 405.8 ps at ff (the narrow p+800 tap, ctrim_range.md) | coarsesteps in conv's trim search; ss and ff on the last cut |
-| Trim search | tt: trim 11, ctrim 4, coarse step 413.8 ps for a SAR LSB of 25.91 ps; ff: trim 9, ctrim 6; ss: stopped, 16 LSBs are 408.2 ps and code 0 gives 418.7 ps | conv |
+| Coarse steps, p and n to e and l, ctrim 3 | 395.3, 387.9, 389.8 ps at tt; 468.9, 428.6, 433.2 ps at ss; 377.4, 390.2, 393.9 ps at ff (the narrow p+800 tap, ctrim_range.md) | coarsesteps in conv's trim search |
+| Trim search | tt: trim 11, ctrim 4, coarse step 406.5 ps for a SAR LSB of 25.91 ps; ss: trim 12, ctrim 1, 412.4 ps for 25.51 ps; ff: trim 9, ctrim 6, 437.2 ps for 27.33 ps | conv |
 | Comparator decision, 10 / 1 / 0.15 ps input | 134, 223, 330 ps at tt; 233, 459, 605 ps at ss; 93, 127, 150 ps at ff | sar_timing, last cut |
 | Leg margin of decision 1, 10 / 1 / 0.15 ps | 107, 18, -90 ps at tt; 156, -71, -217 ps at ss; 80, 45, 22 ps at ff | sar_timing, last cut |
 | SAR core, later residue edge to done | 1.57 ns at tt, 2.38 ns at ss, 1.16 ns at ff (residue 100 ps) | sar_timing, last cut |
 | SDT cell jitter (estimate from .noise) | 0.84, 0.77, 0.96 ps at tt, ss, ff for the SAR's slow stage-1 cell; 0.29 to 0.31 ps with every leg on; 2.7, 2.6, 2.9 ps for the coarse p+800 tap (doc/notes/jitter_estimate.md) | sdt_noise, signoff sim at each corner |
-| done and capture clock after the edge, sine | latest done 4.36 ns and capture margin 0.29 ns at tt; latest done 3.70 ns and capture margin 1.06 ns at ff (budgets 3.3 ns at tt, 3.2 ns at ff, margin 0.35 ns) | conv |
-| Coarse taps, first to last conversion of the record | -0.25, +0.58, +0.20% at tt; -0.28, +0.86, +0.27% at ff (n+400, p+400, p+800); after a wake release +1.7, +0.35, +0.25% at tt and +1.9, +0.17, +0.05% at ff | conv, wake |
-| DC check, +0.3 V and -0.3 V | 54 and 10 at tt and at ff (ideal 56 and 8) | conv |
+| done and capture clock after the edge, sine | latest done 4.33 ns and capture margin 0.32 ns at tt; latest done 3.70 ns and capture margin 1.06 ns at ff (budgets 3.3 ns at tt, 3.2 ns at ff, margin 0.35 ns) | conv |
+| Coarse taps, first to last conversion of the record | -0.26, +0.55, +0.16% at tt; -0.28, +0.86, +0.27% at ff (n+400, p+400, p+800); after a wake release +1.7, +0.35, +0.26% at tt and +1.9, +0.17, +0.05% at ff | conv, wake |
+| DC check, +0.3 V and -0.3 V | 55 and 10 at tt, 54 and 10 at ff (ideal 56 and 8) | conv |
 | Power at ff | 1.74 mW (1.48 analog with ibias, 0.26 logic) | conv, ff |
 | Missed done (review case S2) | one rst_force pulse, no valid code until it ends, a valid code equal to the one before four periods after the lost conversion; the sampler tracks 4.73 ns after the forced reset | missed_done, tt |
 | Bias block in power-down, with ibias | 3.6 to 3.9 uA; no line moves at release | bias_trim, tt, ss, ff, last cut |
 
-The converter fits its conversions within the period at tt and ff, but its done comes later than the timing budget, by about 1.1 ns at tt and 0.5 ns at ff. At ss the time comparator's regeneration slows by about five times (doc/notes/tcomp_decision_time.md) and the SAR core needs 2.4 ns. ctrim does not reach the coarse-to-fine ratio at ss, where the trim search stops (its range ends 2.5% short), and the three coarse steps differ by up to 10% there. Power, the step mismatch and CI's running time (about 490 CPU-minutes against 240, doc/notes/bench_cpu.md) are the other open items; doc/design_review.rst has the run behind each finding of both reviews.
+The converter fits its conversions within the period at tt and ff, but its done comes later than the timing budget, by about 1.1 ns at tt and 0.5 ns at ff. At ss the time comparator's regeneration slows by about five times (doc/notes/tcomp_decision_time.md) and the SAR core needs 2.4 ns, so done comes after the next edge and every conversion is lost. ctrim's wider range now reaches the coarse-to-fine ratio at every corner, but the three coarse steps still differ by up to 9% at ss (ctrim_range.md). A faster comparator, which also halves the offset, is built on the branch tcomp-pseudo-nmos; it fired on the previous conversion's taps in conv and is not in this cut (tcomp_stale_fire.md). Power, the step mismatch, the jitter of the narrow coarse taps (jitter_estimate.md) and CI's running time (100 minutes against 30, doc/notes/bench_cpu.md) are the other open items; doc/design_review.rst has the run behind each finding of both reviews.
 
 ## Setting up and running
 
-The project needs the `signoff` command, which judges every figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. The CI run of this cut, in a fresh clone, ended `SIGNOFF OPEN jontra (not signed off)` after 97 minutes on 8 cores. ngspice 45 with the Icarus co-simulation library, Icarus Verilog, Yosys with read_slang and the IHP SG13G2 kit under `$PDK_ROOT` must be installed.
+The project needs the `signoff` command, which judges every figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. The CI run of this cut, in a fresh clone, ended `SIGNOFF OPEN jontra (not signed off)` after 100 minutes on 8 cores. ngspice 45 with the Icarus co-simulation library, Icarus Verilog, Yosys with read_slang and the IHP SG13G2 kit under `$PDK_ROOT` must be installed.
 
 On a fresh clone, the main job and the tests are:
 
