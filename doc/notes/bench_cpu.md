@@ -41,3 +41,7 @@ Runs at tt on this cut (schematic, signoff sim), with eight to twelve simulation
 | sarsteps, nominal / mismatch sample | 3.9 / 6.0 to 6.6 min |
 
 The logic power run (the synthesised netlist on the kit's cells over the whole record) took about 13 minutes of wall time after the segments. Copies at a 50 and a 100 ps maximum step in place of 20 ps took 544 and 475 s of CPU with two other runs on the machine, and gave dvdd currents of 133.05 and 132.90 uA against 133.15; the 20 ps run was not timed alone, so the step stays. A whole sign-off now needs about 490 CPU-minutes by these figures: conv about 85 a corner at tt and ff and 25 at ss, where it stops at the first forced reset; wake about 45 at tt and ff; 20 sarsteps samples about 120; 20 coarsesteps samples about 50. That is about an hour on 8 cores, twice the budget.
+
+## Fourth cut
+
+The whole CI run of this cut took 5990 s on this machine's 8 cores (spec 5609 s, faults 330 s), against 5812 s for the third cut. ctrim's wider range lets the trim search at ss finish (about 25 CPU-minutes for conv and wake together), after which conv and wake at ss stop at the first forced reset, since done comes after the next edge. Once ss converts, its conv and wake add about 130 CPU-minutes, and CI would pass 120 minutes unless the converter benches get cheaper first.
