@@ -44,4 +44,4 @@ The logic power run (the synthesised netlist on the kit's cells over the whole r
 
 ## Fourth cut
 
-The whole CI run of this cut took 5990 s on this machine's 8 cores (spec 5609 s, faults 330 s), against 5812 s for the third cut. ctrim's wider range lets the trim search at ss finish (about 25 CPU-minutes for conv and wake together), after which conv and wake at ss stop at the first forced reset, since done comes after the next edge. Once ss converts, its conv and wake add about 130 CPU-minutes, and CI would pass 120 minutes unless the converter benches get cheaper first.
+The whole CI run of this cut took 5990 s on this machine's 8 cores (spec 5609 s, faults 330 s), against 5812 s for the third cut. ctrim's wider range lets the trim search at ss choose its codes, and conv and wake at ss then stop at the first forced reset, since done comes after the next edge. Once ss converts, its conv and wake add about 130 CPU-minutes, and CI would pass 120 minutes unless the converter benches get cheaper first.
