@@ -85,40 +85,31 @@ let q_c = abs(i(vmc))
 set cur0 = "$&q_a"
 set cur1 = "$&q_b"
 set cur2 = "$&q_c"
-noise v(hso) vh dec 20 50k 200g
-setplot previous
-let q_s = onoise_spectrum * onoise_spectrum
-let q_f = frequency
-set spec0 = "$curplot"
-noise v(hfo) vh dec 20 50k 200g
-setplot previous
-let q_s = onoise_spectrum * onoise_spectrum
-let q_f = frequency
-set spec1 = "$curplot"
-noise v(hco) vh dec 20 50k 200g
-setplot previous
-let q_s = onoise_spectrum * onoise_spectrum
-let q_f = frequency
-set spec2 = "$curplot"
 foreach j 0 1 2
   if $j = 0
     set nm = slow
-    setplot $spec0
-    let q_t = $fall0
-    let q_i = $cur0
+    set out = hso
+    set fall = $fall0
+    set cur = $cur0
   end
   if $j = 1
     set nm = fast
-    setplot $spec1
-    let q_t = $fall1
-    let q_i = $cur1
+    set out = hfo
+    set fall = $fall1
+    set cur = $cur1
   end
   if $j = 2
     set nm = coarse800
-    setplot $spec2
-    let q_t = $fall2
-    let q_i = $cur2
+    set out = hco
+    set fall = $fall2
+    set cur = $cur2
   end
+  noise v($out) vh dec 20 50k 200g
+  setplot previous
+  let q_s = onoise_spectrum * onoise_spectrum
+  let q_f = frequency
+  let q_t = $fall
+  let q_i = $cur
   let q_n = length(q_f)
   let q_fm = (q_f[1,q_n - 1] + q_f[0,q_n - 2]) / 2
   let q_df = q_f[1,q_n - 1] - q_f[0,q_n - 2]
