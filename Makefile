@@ -18,6 +18,7 @@ corners: build
 mc: build
 	$(SIGNOFF) sim $(CONFIG) sarsteps --corner tt --samples 20
 	$(SIGNOFF) sim $(CONFIG) coarsesteps --corner tt --samples 20
+	$(SIGNOFF) sim $(CONFIG) tcomp_timing --corner tt --samples 20
 
 wake: build
 	$(SIGNOFF) sim $(CONFIG) wake

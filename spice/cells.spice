@@ -53,21 +53,39 @@ xo2   o1  o2  vdd vss inv wp=1u wn=0.5u
 xo3   o2  out vdd vss inv wp=2u wn=1u
 .ends
 
-* time comparator: da rises when a leads, db when b leads
+* time comparator: da rises when a leads, db when b leads; arm low resets
+* x and y stand at vdd until an edge opens its side; both then fall to where the cross pair
+* balances the loads, about 0.6 vdd at every corner, and regenerate there with the pair well
+* above threshold. Each load turns off once its own output rises, so no current flows after a
+* decision.
 .subckt tcomp a b arm da db vdd vss
-xga a arm ab vdd vss nand2
-xia ab ai vdd vss inv wp=1.2u wn=0.6u
-xgb b arm bb vdd vss nand2
-xib bb bi vdd vss inv wp=1.2u wn=0.6u
-xla ai y x vdd vss nand2 wp=0.4u wn=1.5u
-xlb bi x y vdd vss nand2 wp=0.4u wn=1.5u
-* low trip, so a latch node held near mid-rail reads as undecided
-xoa x da vdd vss inv wp=0.5u wn=1u
-xob y db vdd vss inv wp=0.5u wn=1u
+xf  t  arm vss vss sg13_lv_nmos w=3.5u l=0.13u     ; foot: nothing fires while arm is low
+xft t  arm vdd vdd sg13_lv_pmos w=1u l=0.13u       ; in reset lifts t, and through the pair the low node, while the edges are still high
+xna x  a   p   vss sg13_lv_nmos w=2u l=0.13u       ; inputs above the pair: p waits at 0, so x drops as soon as a opens
+xnb y  b   q   vss sg13_lv_nmos w=2u l=0.13u
+xnx p  y   t   vss sg13_lv_nmos w=3u l=0.13u       ; cross pair
+xny q  x   t   vss sg13_lv_nmos w=3u l=0.13u
+xlx x  da  vdd vdd sg13_lv_pmos w=0.6u l=0.13u     ; loads: weaker ones bring the balance point down to threshold, stronger ones slow the fall at ss
+xly y  db  vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xrx x  arm vdd vdd sg13_lv_pmos w=0.5u l=0.13u     ; reset
+xry y  arm vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xbx x  vss bx  vdd sg13_lv_pmos w=0.15u l=0.5u     ; bleeders, about 1 uA: x and y are never left floating,
+xbx2 bx vss vdd vdd sg13_lv_pmos w=0.15u l=4u      ; the long device's channel sits behind the short one
+xby y  vss by  vdd sg13_lv_pmos w=0.15u l=0.5u
+xby2 by vss vdd vdd sg13_lv_pmos w=0.15u l=4u
+* trip below the balance point, so an undecided latch leaves both outputs low
+xoa x da vdd vss inv wp=1.2u wn=1u
+xob y db vdd vss inv wp=1.2u wn=1u
 .ends
 
-* window head and tail: the first gate loads a cell output as a comparator input does,
-* the last clears the next cell's input at once
+* a comparator input's load, for a tap that feeds fewer comparators; narrower than the
+* input itself, whose drain is at vdd until it decides (delay matched within 0.3 ps at every corner)
+.subckt tcomp_in a vss
+xn vss a vss vss sg13_lv_nmos w=1.8u l=0.13u
+.ends
+
+* window head and tail: the first gate is one NAND2 on the cell output, the last clears the
+* next cell's input at once
 .subckt win_head in rstb y vdd vss
 xg in rstb y vdd vss nand2
 .ends
@@ -123,8 +141,7 @@ xnb y b vss vss sg13_lv_nmos w={wn} l=0.13u
 xnc y c vss vss sg13_lv_nmos w={wn} l=0.13u
 .ends
 
-* fan-out buffer between both-ways stages: loads a cell output as a comparator input
-* does, and drives two cells
+* fan-out buffer between both-ways stages: one NAND2 on the cell output, and drives two cells
 .subckt fanout in out rstb vdd vss
 xh in rstb g vdd vss win_head
 xb g out vdd vss inv wp=2u wn=1u

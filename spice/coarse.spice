@@ -17,13 +17,13 @@ xc2 tn4 tp0 arm c2a c2b vdd vss tcomp
 xc1 tn0 tp0 arm c1a c1b vdd vss tcomp
 xc0 tn0 tp4 arm c0a c0b vdd vss tcomp
 
-* dummy gate inputs, so that every tap drives four as tn0 and tp0 do
-xd40 tn4 arm dd40 vdd vss nand2
+* dummy inputs, so that every tap drives two comparator inputs and two NAND2 as tn0 and tp0 do
+xd40 tn4 vss tcomp_in
 xd41 tn4 arm dd41 vdd vss nand2
-xd42 tp4 arm dd42 vdd vss nand2
+xd42 tp4 vss tcomp_in
 xd43 tp4 arm dd43 vdd vss nand2
-xd80 tp8 arm dd80 vdd vss nand2
-xd81 tp8 arm dd81 vdd vss nand2
+xd80 tp8 vss tcomp_in
+xd81 tp8 vss tcomp_in
 xd82 tp8 arm dd82 vdd vss nand2
 
 * dummy cell input on n, which feeds two cells where p feeds three

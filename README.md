@@ -66,7 +66,7 @@ make test           # the tests alone, after make build
 | `make build` | the RTL for co-simulation, the synthesised netlist of jontra_ctrl and its cell-level SPICE |
 | `make typ` | conv at tt: trim search, the 64-point sine, SNDR, power and the codes |
 | `make corners` | conv at every corner |
-| `make mc` | sarsteps and coarsesteps with 20 fixed-seed mismatch samples at tt |
+| `make mc` | sarsteps, coarsesteps and tcomp_timing with 20 fixed-seed mismatch samples at tt |
 | `make wake` | power-down release with a DC input at two clock phases |
 | `signoff sim signoff/jontra.toml missed_done --corner tt` | one conversion whose done never comes: forced reset and recovery |
 | `make test` | the measurement code's tests and the logic bench in Icarus |

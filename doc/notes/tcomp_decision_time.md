@@ -5,3 +5,5 @@ The plan asks the comparator to decide a 0.15 ps input within 120 ps at tt and 1
 Putting the cross-coupled NMOS above the input devices made tt slower (188, 261, 332 ps) and ss worse. Pseudo-NMOS loads of fixed current, which would set the time constant by current rather than by headroom, cut the time per decade of input to about 100 ps at ss, but the weak load made every decision 300 to 600 ps later.
 
 The NAND2 latch stays in. The inter-stage windows and the residue delays are eight gates each, about 220 ps at tt, which covers decisions down to about 2 ps at tt and about 10 ps at ss. Inputs below that take their legs late, which shortens the next step. A comparator whose regeneration does not depend on the supply headroom is still needed for ss.
+
+The comparator now regenerates at a balance point that its loads set near 0.6 vdd (tcomp_midrail_latch.md), and its decisions at ss take about half as long as the NAND2 latch's, but the plan's budget is still not met (tcomp_budget.md).
