@@ -14,17 +14,17 @@ xwe1 e1 i1e rstb rst vdd vss window
 xwl1 l1 i1l rstb rst vdd vss window
 
 * stage 2: 100 ps
-xe2 i1e e2 d1l rstb vbn vdd vss sdt_cell nb=2.935 ns=2.065
-xl2 i1l l2 d1e rstb vbn vdd vss sdt_cell nb=2.935 ns=2.065
+xe2 i1e e2 d1l rstb vbn vdd vss sdt_cell nb=2.997 ns=2.003
+xl2 i1l l2 d1e rstb vbn vdd vss sdt_cell nb=2.997 ns=2.003
 xc2 e2 l2 arm2 d2e d2l vdd vss tcomp
 xbe2 e2 j2e rstb vdd vss fanout
 xbl2 l2 j2l rstb vdd vss fanout
 
 * stage 3: 50 ps both ways; pair a has l fast (decision 2 says e led), pair b has e fast
-xe3a j2e e3a vss rstb vbn vdd vss sdt_cell nb=3.807 ns=1.193
-xl3a j2l l3a vdd rstb vbn vdd vss sdt_cell nb=3.807 ns=1.193
-xe3b j2e e3b vdd rstb vbn vdd vss sdt_cell nb=3.807 ns=1.193
-xl3b j2l l3b vss rstb vbn vdd vss sdt_cell nb=3.807 ns=1.193
+xe3a j2e e3a vss rstb vbn vdd vss sdt_cell nb=3.857 ns=1.143
+xl3a j2l l3a vdd rstb vbn vdd vss sdt_cell nb=3.857 ns=1.143
+xe3b j2e e3b vdd rstb vbn vdd vss sdt_cell nb=3.857 ns=1.143
+xl3b j2l l3b vss rstb vbn vdd vss sdt_cell nb=3.857 ns=1.143
 xc3a e3a l3a arm3 d3ae d3al vdd vss tcomp
 xc3b e3b l3b arm3 d3be d3bl vdd vss tcomp
 xbe3a e3a j3ae rstb vdd vss fanout
@@ -33,14 +33,14 @@ xbe3b e3b j3be rstb vdd vss fanout
 xbl3b l3b j3bl rstb vdd vss fanout
 
 * stage 4: 25 ps both ways behind each stage 3 pair
-xe4aa j3ae e4aa vss rstb vbn vdd vss sdt_cell nb=4.45 ns=0.55
-xl4aa j3al l4aa vdd rstb vbn vdd vss sdt_cell nb=4.45 ns=0.55
-xe4ab j3ae e4ab vdd rstb vbn vdd vss sdt_cell nb=4.45 ns=0.55
-xl4ab j3al l4ab vss rstb vbn vdd vss sdt_cell nb=4.45 ns=0.55
-xe4ba j3be e4ba vss rstb vbn vdd vss sdt_cell nb=4.45 ns=0.55
-xl4ba j3bl l4ba vdd rstb vbn vdd vss sdt_cell nb=4.45 ns=0.55
-xe4bb j3be e4bb vdd rstb vbn vdd vss sdt_cell nb=4.45 ns=0.55
-xl4bb j3bl l4bb vss rstb vbn vdd vss sdt_cell nb=4.45 ns=0.55
+xe4aa j3ae e4aa vss rstb vbn vdd vss sdt_cell nb=4.497 ns=0.503
+xl4aa j3al l4aa vdd rstb vbn vdd vss sdt_cell nb=4.497 ns=0.503
+xe4ab j3ae e4ab vdd rstb vbn vdd vss sdt_cell nb=4.497 ns=0.503
+xl4ab j3al l4ab vss rstb vbn vdd vss sdt_cell nb=4.497 ns=0.503
+xe4ba j3be e4ba vss rstb vbn vdd vss sdt_cell nb=4.497 ns=0.503
+xl4ba j3bl l4ba vdd rstb vbn vdd vss sdt_cell nb=4.497 ns=0.503
+xe4bb j3be e4bb vdd rstb vbn vdd vss sdt_cell nb=4.497 ns=0.503
+xl4bb j3bl l4bb vss rstb vbn vdd vss sdt_cell nb=4.497 ns=0.503
 xc4aa e4aa l4aa arm4 d4aae d4aal vdd vss tcomp
 xc4ab e4ab l4ab arm4 d4abe d4abl vdd vss tcomp
 xc4ba e4ba l4ba arm4 d4bae d4bal vdd vss tcomp
