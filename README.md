@@ -38,9 +38,10 @@ Every figure comes from the schematic (no block is drawn yet), nominal unless a 
 | SAR steps, both decision paths | 206.8, 103.4, 51.7, 25.2 ps; 104.6, 51.9, 25.9 ps at tt; 216.5, 106.6, 49.3, 22.2 ps and 107.7, 50.3, 21.1 ps at ss; 215.7, 107.3, 55.5, 25.3 ps and 109.5, 56.6, 28.6 ps at ff | sarsteps; ss and ff alone on the last cut |
 | Coarse steps, p and n to e and l, ctrim 3 | 406.1, 398.4, 400.5 ps at tt; 484.2, 439.8, 442.5 ps at ss; 387.5, 401.8, 405.8 ps at ff (the narrow p+800 tap, ctrim_range.md) | coarsesteps in conv's trim search; ss and ff on the last cut |
 | Trim search | tt: trim 11, ctrim 4, coarse step 413.8 ps for a SAR LSB of 25.91 ps; ff: trim 9, ctrim 6; ss: stopped, 16 LSBs are 408.2 ps and code 0 gives 418.7 ps | conv |
-| Comparator decision, 10 / 1 / 0.15 ps input | 134, 223, 330 ps at tt; 233, 459, 605 ps at ss; 93, 127, 150 ps at ff | sar_timing, last cut |
-| Leg margin of decision 1, 10 / 1 / 0.15 ps | 107, 18, -90 ps at tt; 156, -71, -217 ps at ss; 80, 45, 22 ps at ff | sar_timing, last cut |
-| SAR core, later residue edge to done | 1.57 ns at tt, 2.38 ns at ss, 1.16 ns at ff (residue 100 ps) | sar_timing, last cut |
+| Comparator decision, 10 / 1 / 0.15 ps input | 81, 140, 189 ps at tt; 147, 233, 305 ps at ss; 58, 99, 132 ps at ff (pseudo-NMOS latch; the NAND2 latch of the last cut took 134, 223, 330 ps at tt and 233, 459, 605 ps at ss, bisected at 5 ps) | sar_timing, signoff sim at each corner |
+| Leg margin of decision 1, 10 / 1 / 0.15 ps | 160, 102, 52 ps at tt; 241, 156, 84 ps at ss; 115, 74, 40 ps at ff | sar_timing, signoff sim at each corner |
+| SAR core, later residue edge to done | 1.49 ns at tt, 2.25 ns at ss, 1.10 ns at ff (residue 100 ps) | sar_timing, signoff sim at each corner |
+| SDT cell jitter (estimate from .noise) | 0.84, 0.77, 0.96 ps at tt, ss, ff for the SAR's slow stage-1 cell; 0.29 to 0.31 ps with every leg on; 2.7, 2.6, 2.9 ps for the coarse p+800 tap (doc/notes/jitter_estimate.md) | sdt_noise, signoff sim at each corner |
 | done and capture clock after the edge, sine | latest done 4.36 ns and capture margin 0.29 ns at tt; latest done 3.70 ns and capture margin 1.06 ns at ff (budgets 3.3 ns at tt, 3.2 ns at ff, margin 0.35 ns) | conv |
 | Coarse taps, first to last conversion of the record | -0.25, +0.58, +0.20% at tt; -0.28, +0.86, +0.27% at ff (n+400, p+400, p+800); after a wake release +1.7, +0.35, +0.25% at tt and +1.9, +0.17, +0.05% at ff | conv, wake |
 | DC check, +0.3 V and -0.3 V | 54 and 10 at tt and at ff (ideal 56 and 8) | conv |
