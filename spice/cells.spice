@@ -73,6 +73,8 @@ xbx x  vss bx  vdd sg13_lv_pmos w=0.15u l=0.5u     ; bleeders, about 1 uA: x and
 xbx2 bx vss vdd vdd sg13_lv_pmos w=0.15u l=4u      ; the long device's channel sits behind the short one
 xby y  vss by  vdd sg13_lv_pmos w=0.15u l=0.5u
 xby2 by vss vdd vdd sg13_lv_pmos w=0.15u l=4u
+xux x  a   vdd vdd sg13_lv_pmos w=0.3u l=0.13u      ; back to undecided once its input falls, as the NAND2 latch
+xuy y  b   vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 * trip below the balance point, so an undecided latch leaves both outputs low
 xoa x da vdd vss inv wp=1.2u wn=1u
 xob y db vdd vss inv wp=1.2u wn=1u
