@@ -9,7 +9,7 @@ xsamp vinp vinn trk vsp vsn vdd vss sampler
 xvtc  vsp vsn ramp rst_e clamp vbn_ramp vcas p n vdd vss vtc
 xseq  clk pd pd_a rst_force p n done c2a c1a c0a d3 d2 d1 d0
 +     clk_g trk ramp rst_e clamp rstb_c rstb capclk therm2 therm1 therm0 sar3 sar2 sar1 sar0 vdd vss sequencer
-xcrs  p n rstb_c rstb_c vbn_crs tn0 tn4 tp0 tp4 tp8 c2a c2b c1a c1b c0a c0b vdd vss coarse
+xcrs  p n rstb_c rstb vbn_crs tn0 tn4 tp0 tp4 tp8 c2a c2b c1a c1b c0a c0b vdd vss coarse
 xres  tn0 tn4 tp0 tp4 tp8 c2a c2b c1a c1b c0a c0b rstb vbn_crs e l vdd vss residue_sel
 xsar  e l rstb rstb rstb rstb rstb vbn_sdt d3 d2 d1 d0 done vdd vss sar_core
 
