@@ -9,3 +9,5 @@ Fix, not yet made: a small PMOS from each latch node to vdd, gated by that side'
 On this branch the fix is in. A 22 ns run of segment 0 at tt with it: the comparators still fire on the old taps when rstb_c rises, but return to undecided 0.16 ns after the taps fall (c2b high from 11.77 to 11.94 ns, rstb rising at 11.94 ns), and the next two conversions read bins 1 and 2 as their edges say. The select that such a decision makes overlaps the end of the TDC reset, so a spurious e or l edge could pass where the delayed taps are still high; a comparator that stays in reset until its inputs have fallen, or a coarse reset that ends after the taps fall, would remove the overlap. Not run at ss or ff, nor over a whole record.
 
 The flash comparators are now armed by the TDC reset rstb (coarse's arm port), while the coarse cells keep rstb_c. In the same 22 ns run at tt, rstb rose 0.18 ns after the last tap fell, no comparator fired on the old taps, and the bins read 1 and 2 as the edges say (c2b, c1b and c0a fell at 11.59 ns and rose again only with the next conversion's edges at 12.59 ns). rstb rises 0.97 ns after the clock edge at tt, and the earliest tap of a full-scale input comes about 1.2 ns after it, so conv should print that margin at every corner before this goes in.
+
+conv on this branch (signoff sim, schematic): at tt SNDR 34.34 dB (trim 10, ctrim 5), done at most 4.24 ns after its edge, capture margin 0.41 ns, power 1.30 mW, DC check 55 and 10; at ff 34.49 dB (trim 9, ctrim 6), 3.65 ns, 1.11 ns, 1.78 mW. Not yet run at ss, nor wake, missed_done and the mismatch samples.
