@@ -36,10 +36,10 @@ xpl3 enq enl_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xnl3 enq enl_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 xpl4 enl ckg_b enq vdd sg13_lv_pmos w=0.3u l=0.13u     ; keeper while clk_g high
 xnl4 enl clk_g enq vss sg13_lv_nmos w=0.3u l=0.13u
-xpa1 cs_b clk_g vdd vdd sg13_lv_pmos w=1u l=0.13u       ; NAND2 (clk_g, enq)
-xpa2 cs_b enq vdd vdd sg13_lv_pmos w=1u l=0.13u
-xna1 cs_b clk_g ca1 vss sg13_lv_nmos w=1u l=0.13u
-xna2 ca1 enq vss vss sg13_lv_nmos w=1u l=0.13u
+xpa1 cs_b clk_g vdd vdd sg13_lv_pmos w=2u l=0.13u       ; NAND2 (clk_g, enq), on the sampling edge
+xpa2 cs_b enq vdd vdd sg13_lv_pmos w=2u l=0.13u
+xna1 cs_b clk_g ca1 vss sg13_lv_nmos w=2u l=0.13u
+xna2 ca1 enq vss vss sg13_lv_nmos w=2u l=0.13u
 xpa3 clk_s cs_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 xna3 clk_s cs_b vss vss sg13_lv_nmos w=1u l=0.13u
 
@@ -78,22 +78,22 @@ xnh5 hb2 hold_b vss vss sg13_lv_nmos w=1u l=0.13u
 * itself opens the switches, five gates from the pin, and hold keeps them open
 xpt0 hb hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xnt0 hb hold vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpt1 tk_b cs_b vdd vdd sg13_lv_pmos w=2u l=0.13u        ; NAND3 (cs_b, hb, safe_b)
+xpt1 tk_b cs_b vdd vdd sg13_lv_pmos w=4u l=0.13u        ; NAND3 (cs_b, hb, safe_b); the clock's side wide
 xpt2 tk_b hb vdd vdd sg13_lv_pmos w=2u l=0.13u
 xpt4 tk_b safe_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 xnt1 tk_b cs_b tb1 vss sg13_lv_nmos w=3u l=0.13u
 xnt2 tb1 hb tb2 vss sg13_lv_nmos w=3u l=0.13u
 xnt4 tb2 safe_b vss vss sg13_lv_nmos w=3u l=0.13u
 xpt3 trk tk_b vdd vdd sg13_lv_pmos w=4u l=0.13u          ; trk carries about 45 fF
-xnt3 trk tk_b vss vss sg13_lv_nmos w=2u l=0.13u
+xnt3 trk tk_b vss vss sg13_lv_nmos w=4u l=0.13u          ; the sampling edge
 
 * ramp: trk delayed by about the sampler's opening, so the sinks start on open switches
-xpr1 rm1 trk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xnr1 rm1 trk vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpr2 rm2 rm1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xnr2 rm2 rm1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpr3 rm3 safe vdd vdd sg13_lv_pmos w=2u l=0.13u          ; NOR2 (rm2, safe)
-xpr4 ramp rm2 rm3 vdd sg13_lv_pmos w=2u l=0.13u
+xpr1 rm1 trk vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnr1 rm1 trk vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpr2 rm2 rm1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xnr2 rm2 rm1 vss vss sg13_lv_nmos w=2u l=0.13u
+xpr3 rm3 safe vdd vdd sg13_lv_pmos w=6u l=0.13u          ; NOR2 (rm2, safe); ramp high within 40 ps
+xpr4 ramp rm2 rm3 vdd sg13_lv_pmos w=6u l=0.13u
 xnr3 ramp rm2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xnr4 ramp safe vss vss sg13_lv_nmos w=0.5u l=0.13u
 
@@ -153,10 +153,10 @@ xpf9 rstb rst_any vdd vdd sg13_lv_pmos w=1.5u l=0.13u    ; the delays, the mux a
 *                                                          the paths behind them have cleared
 xnf9 rstb rst_any vss vss sg13_lv_nmos w=3u l=0.13u
 cwrs rstb vss 20f                                        ; wire estimate, rstb across the TDC
-xpe10 re_b rst_any vdd vdd sg13_lv_pmos w=1u l=0.13u
-xne10 re_b rst_any vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpe11 rst_e re_b vdd vdd sg13_lv_pmos w=2u l=0.13u
-xne11 rst_e re_b vss vss sg13_lv_nmos w=1u l=0.13u
+xpe10 rst_e pul_b vdd vdd sg13_lv_pmos w=3u l=0.13u     ; NAND2 (pul_b, safe_b) of its own, two gates
+xpe11 rst_e safe_b vdd vdd sg13_lv_pmos w=3u l=0.13u    ; ahead of rst_any's buffers: the ramp starts
+xne10 rst_e pul_b re1 vss sg13_lv_nmos w=2u l=0.13u     ; on it
+xne11 re1 safe_b vss vss sg13_lv_nmos w=2u l=0.13u
 xpe12 clamp safe_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u   ; clamp = safe
 xne12 clamp safe_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 

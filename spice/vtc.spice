@@ -54,11 +54,14 @@ xl6 qb q vdd vdd sg13_lv_pmos w=1u l=0.13u
 xl8 qb q vss vss sg13_lv_nmos w=1u l=0.13u
 xl9 qb rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u            $ reset pull-up; the inverter alone loses a short rst_e at ss
 
-* dump = not (ramp and qb)
+* dump = not (ramp and (qb or rst_e)): the sink starts while the last edge is still being
+* cleared, not a latch and two gates after the reset
 xd1 dump ramp vdd vdd sg13_lv_pmos w=1u l=0.13u
-xd2 dump qb vdd vdd sg13_lv_pmos w=1u l=0.13u
-xd3 dump ramp d1 vss sg13_lv_nmos w=1u l=0.13u
-xd4 d1 qb vss vss sg13_lv_nmos w=1u l=0.13u
+xd2 dump qb dp vdd sg13_lv_pmos w=2u l=0.13u
+xd6 dp rst_e vdd vdd sg13_lv_pmos w=2u l=0.13u
+xd3 dump ramp d1 vss sg13_lv_nmos w=2u l=0.13u
+xd4 d1 qb vss vss sg13_lv_nmos w=2u l=0.13u
+xd5 d1 rst_e vss vss sg13_lv_nmos w=2u l=0.13u
 
 * output buffer, skewed for the rising edge
 xo1 o1 q vdd vdd sg13_lv_pmos w=1u l=0.13u
