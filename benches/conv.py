@@ -53,6 +53,20 @@ def done_times(folder, name, edges):
     return found
 
 
+def arm_margins(folder, name, edges):
+    """The first coarse tap of each conversion after the rise of the TDC reset rstb, which
+    arms the flash: a tap before it would meet a comparator still held; None where missing."""
+    timing = records.read_wrdata(folder / f"{name}_timing.txt")
+    taps = records.read_wrdata(folder / f"{name}_taps.txt")
+    found = []
+    for k in edges:
+        arm = first_rising(timing.time, timing.values[:, 3], VDD / 2, edge(k), edge(k + 1))
+        times = [first_rising(taps.time, taps.values[:, column], VDD / 2, edge(k), edge(k + 1)) for column in range(2, 7)]
+        times = [t for t in times if t is not None]
+        found.append(min(times) - arm if arm and times else None)
+    return found
+
+
 def segment(index, trim, ctrim):
     name = f"segment{index}"
     first_edge = FIRST_CONVERSION + WARMUP
@@ -67,7 +81,8 @@ def segment(index, trim, ctrim):
     timing = [(done - edge(k) if done else None, capture - edge(k) if capture else None)
               for k, (done, capture) in zip(edges, done_times(folder, name, edges))]
     taps = tap_delays(folder, name, edges)
-    return read_code_stream(folder, name, edges), timing, taps, values(log, ["ivdd_a", "iib_a"], name)
+    arms = arm_margins(folder, name, edges)
+    return read_code_stream(folder, name, edges), timing, taps, values(log, ["ivdd_a", "iib_a"], name), arms
 
 
 def dc_points(trim, ctrim):
@@ -158,6 +173,9 @@ def main():
         print(f"done_latest_ns = {done_latest * 1e9:.3f}")
         print(f"capture_latest_ns = {capture_latest * 1e9:.3f}")
         print(f"capture_margin_ns = {margin * 1e9:.3f}")
+    arms = [arm for result in results for arm in result[4] if arm is not None]
+    if arms:
+        print(f"arm_margin_ns = {min(arms) * 1e9:.3f}")
     print_taps("tap_", results[0][2][0], results[-1][2][1])
     drift, _ = largest([abs(last[tap] - first[tap]) / first[tap] * 100
                         for _, _, ((_, first), (_, last)), _ in results for tap in first])

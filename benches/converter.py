@@ -256,7 +256,7 @@ echo "iib_a = $&iib"
 
 
 CODE_WAVES = ["v(code0)", "v(code1)", "v(code2)", "v(code3)", "v(code4)", "v(code5)", "v(valid)"]
-TIMING_WAVES = ["v(clk)", "v(xcore.done)", "v(capclk)"]
+TIMING_WAVES = ["v(clk)", "v(xcore.done)", "v(capclk)", "v(xcore.rstb)"]
 TAP_WAVES = ["v(xcore.n)", "v(xcore.p)"] + [f"v({node})" for node in TAPS]
 
 
