@@ -90,10 +90,10 @@ xnt3 trk tk_b vss vss sg13_lv_nmos w=4u l=0.13u          ; the sampling edge
 * ramp: trk delayed by about the sampler's opening, so the sinks start on open switches
 xpr1 rm1 trk vdd vdd sg13_lv_pmos w=1u l=0.13u
 xnr1 rm1 trk vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpr2 rm2 rm1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xnr2 rm2 rm1 vss vss sg13_lv_nmos w=2u l=0.13u
-xpr3 rm3 safe vdd vdd sg13_lv_pmos w=6u l=0.13u          ; NOR2 (rm2, safe); ramp high within 40 ps
-xpr4 ramp rm2 rm3 vdd sg13_lv_pmos w=6u l=0.13u
+xpr2 rm2 rm1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnr2 rm2 rm1 vss vss sg13_lv_nmos w=1u l=0.13u
+xpr3 rm3 safe vdd vdd sg13_lv_pmos w=2u l=0.13u          ; NOR2 (rm2, safe)
+xpr4 ramp rm2 rm3 vdd sg13_lv_pmos w=2u l=0.13u
 xnr3 ramp rm2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xnr4 ramp safe vss vss sg13_lv_nmos w=0.5u l=0.13u
 

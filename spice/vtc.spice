@@ -59,9 +59,9 @@ xl9 qb rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u            $ reset pull-up; the i
 xd1 dump ramp vdd vdd sg13_lv_pmos w=1u l=0.13u
 xd2 dump qb dp vdd sg13_lv_pmos w=2u l=0.13u
 xd6 dp rst_e vdd vdd sg13_lv_pmos w=2u l=0.13u
-xd3 dump ramp d1 vss sg13_lv_nmos w=2u l=0.13u
-xd4 d1 qb vss vss sg13_lv_nmos w=2u l=0.13u
-xd5 d1 rst_e vss vss sg13_lv_nmos w=2u l=0.13u
+xd3 dump ramp d1 vss sg13_lv_nmos w=1u l=0.13u
+xd4 d1 qb vss vss sg13_lv_nmos w=1u l=0.13u
+xd5 d1 rst_e vss vss sg13_lv_nmos w=1u l=0.13u
 
 * output buffer, skewed for the rising edge
 xo1 o1 q vdd vdd sg13_lv_pmos w=1u l=0.13u
