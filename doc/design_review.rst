@@ -142,8 +142,8 @@ named with ``signoff sim`` at the corner given.
    * - F7
      - serious
      - done came 4.05 to 4.99 ns after the edge; each decision slowed the side that arrived first, so every window also covered the residue.
-     - Stage 2 starts without its legs and decision 1 adds them on the later side before its window ends; stages 3 and 4 run every way at once, so only one window remains. The comparator is an arm-gated NAND2 latch.
-     - sar_timing: decisions in 134, 223 and 330 ps at tt and 233, 459 and 605 ps at ss for 10, 1 and 0.15 ps; leg margin 107, 18 and -90 ps at tt. conv at tt: see the README. The comparator and done rows are pending.
+     - Stage 2 starts without its legs and decision 1 adds them on the later side before its window ends; stages 3 and 4 run every way at once, so only one window remains. The comparator is a pseudo-NMOS latch clocked by the edges themselves, returned to undecided when its inputs fall and armed by the TDC reset (tcomp_candidate.md, tcomp_stale_fire.md).
+     - sar_timing: decisions in 81, 140 and 189 ps at tt and 147, 233 and 305 ps at ss for 10, 1 and 0.15 ps (the NAND2 latch took 134, 223 and 330 ps at tt); leg margin 160, 102 and 52 ps at tt, 241, 156 and 84 ps at ss. Wider SAR legs shortened the core by up to 200 ps at tt but lost the binary weights at ff (sar_cell_current.md). conv: see the README. The comparator and done rows are pending.
    * - F8
      - fatal
      - conv never finished within its time limit in CI.
