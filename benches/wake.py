@@ -100,7 +100,12 @@ def main():
         wake = wake_time(name, start, edges, stream, settled)
         print(f"held_line_drift_{name}ps_mv = {drift:.3f}")
         print(f"wake_{name}ps_ns = {wake:.2f}")
-        print_taps(f"tap_{name}ps_", *tap_delays(WORK / name, name, edges))
+        # taps from the first valid code on: the conversion before it samples in the safe state,
+        # another input, and the tap delays move with the input by up to 2%
+        first_valid = next((k for k, (_, valid) in zip(edges, stream) if valid), None)
+        if first_valid is None:
+            raise SimulationError(f"{name}: no valid code after release; codes {stream}")
+        print_taps(f"tap_{name}ps_", *tap_delays(WORK / name, name, [k for k in edges if k >= first_valid]))
         if drift > DRIFT_LIMIT_MV:
             raise SimulationError(f"{name}: a held line moved {drift:.2f} mV in the {DRIFT_WINDOW * 1e9:.0f} ns before release")
         wakes.append(wake)
