@@ -178,7 +178,7 @@ def main():
         print(f"arm_margin_ns = {min(arms) * 1e9:.3f}")
     print_taps("tap_", results[0][2][0], results[-1][2][1])
     drift, _ = largest([abs(last[tap] - first[tap]) / first[tap] * 100
-                        for _, _, ((_, first), (_, last)), _ in results for tap in first])
+                        for _, _, ((_, first), (_, last)), _, _ in results for tap in first])
     print(f"tap_segment_change_worst_pct = {drift:.3f}")
     for label, got in (("plus", plus), ("minus", minus)):
         code, valid = got[-1]
