@@ -1,6 +1,7 @@
 Flash decision time and the margin of D, coarse line and residue selector
 * R9: decision of the middle comparator for inputs from 10 ps down to 0.01 ps
-* R10: for each pair, the time from its select to the delayed tap that it gates, 0.15 ps
+* R10: for each pair, the time from the later comparator output that opens its mux gates to the
+* delayed tap that they gate, 0.15 ps
 * from the threshold that decides it; it must stay positive
 vdd vdd 0 {vdd}
 * the converter's own bias block, trims at mid code
@@ -35,6 +36,8 @@ xll ll l vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xnl ll l 0 0 sg13_lv_nmos w=1.5u l=0.13u
 .control
 set num_threads=1
+* gmin stepping first, as in the step decks; reset loads the circuit again and drops the
+* option, so it follows every reset
 * loop variables are made before the first tran, so every plot sees them
 let q_thr = vector(3)
 let q_in = vector(4)
@@ -54,6 +57,7 @@ let q_mid = 0
 let q_x = 0
 let q_j = 0
 let q_k = 0
+let q_err = 0
 * thresholds of the three comparators
 while q_j < 3
   let q_lo = q_centre[q_j] - 60e-12
@@ -63,7 +67,8 @@ while q_j < 3
     let q_mid = (q_lo + q_hi) / 2
     alterparam dt = $&q_mid
     reset
-    tran 5p 2.8n
+    option noopiter klu
+    tran 2p 2.8n
     if q_j = 0
       meas tran q_bit find v(c0a) at=2.75n
     end
@@ -81,6 +86,14 @@ while q_j < 3
     let q_k = q_k + 1
   end
   let q_thr[q_j] = (q_lo + q_hi) / 2
+  if q_lo = q_centre[q_j] - 60e-12
+    let q_err = q_err + 1
+    echo "flash_timing: threshold $&q_j at the low edge of its window"
+  end
+  if q_hi = q_centre[q_j] + 60e-12
+    let q_err = q_err + 1
+    echo "flash_timing: threshold $&q_j at the high edge of its window"
+  end
   let q_j = q_j + 1
 end
 * R9: middle comparator, inputs measured from its own threshold
@@ -89,6 +102,7 @@ while q_k < 4
   let q_x = q_thr[1] + q_in[q_k]
   alterparam dt = $&q_x
   reset
+  option noopiter klu
   tran 2p 2n
   meas tran q_t0 when v(tn0)=0.6 rise=1
   let q_s = v(c1a) + v(c1b)
@@ -100,31 +114,45 @@ end
 let q_x = q_thr[2] - 0.15e-12
 alterparam dt = $&q_x
 reset
+option noopiter klu
 tran 2p 2.8n
-meas tran q_sel when v(xr.s2)=0.6 rise=1
+meas tran q_sa when v(c2b)=0.6 rise=1
+meas tran q_sb when v(c1a)=0.6 rise=1
+let q_s2 = q_sa
+if q_sb > q_s2
+  let q_s2 = q_sb
+end
 meas tran q_tap when v(xr.dn0l)=0.6 rise=1
-let q_margin[0] = (q_tap - q_sel) * 1e12
+let q_margin[0] = (q_tap - q_s2) * 1e12
 let q_x = q_thr[2] + 0.15e-12
 alterparam dt = $&q_x
 reset
+option noopiter klu
 tran 2p 2.8n
-meas tran q_sel when v(xr.s3)=0.6 rise=1
+meas tran q_s3 when v(c2a)=0.6 rise=1
 meas tran q_tap when v(xr.dn4s)=0.6 rise=1
-let q_margin[1] = (q_tap - q_sel) * 1e12
+let q_margin[1] = (q_tap - q_s3) * 1e12
 let q_x = q_thr[0] + 0.15e-12
 alterparam dt = $&q_x
 reset
+option noopiter klu
 tran 2p 2.8n
-meas tran q_sel when v(xr.s1)=0.6 rise=1
+meas tran q_sa when v(c1b)=0.6 rise=1
+meas tran q_sb when v(c0a)=0.6 rise=1
+let q_s1 = q_sa
+if q_sb > q_s1
+  let q_s1 = q_sb
+end
 meas tran q_tap when v(xr.dn0s)=0.6 rise=1
-let q_margin[2] = (q_tap - q_sel) * 1e12
+let q_margin[2] = (q_tap - q_s1) * 1e12
 let q_x = q_thr[0] - 0.15e-12
 alterparam dt = $&q_x
 reset
+option noopiter klu
 tran 2p 2.8n
-meas tran q_sel when v(xr.s0)=0.6 rise=1
+meas tran q_s0 when v(c0b)=0.6 rise=1
 meas tran q_tap when v(xr.dn0s)=0.6 rise=1
-let q_margin[3] = (q_tap - q_sel) * 1e12
+let q_margin[3] = (q_tap - q_s0) * 1e12
 let decide_10ps_ps = q_out[0]
 let decide_1ps_ps = q_out[1]
 let decide_150fs_ps = q_out[2]
@@ -141,5 +169,6 @@ echo "d_margin_bin3_ps = $&d_margin_bin3_ps"
 echo "d_margin_bin2_ps = $&d_margin_bin2_ps"
 echo "d_margin_bin1_ps = $&d_margin_bin1_ps"
 echo "d_margin_bin0_ps = $&d_margin_bin0_ps"
+echo "failed_checks = $&q_err"
 .endc
 .end

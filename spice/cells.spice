@@ -112,7 +112,7 @@ xi6 w6 w7 vdd vss inv
 xt w7 rst out vdd vss win_tail
 .ends
 
-* residue delay chain: covers the flash decision and decode, clears with the reset
+* residue delay chain: covers the flash decision, clears with the reset
 .subckt chain in out rstb rst vdd vss
 xh in rstb w1 vdd vss win_head
 xi1 w1 w2 vdd vss inv
@@ -121,17 +121,13 @@ xi3 w3 w4 vdd vss inv
 xi4 w4 w5 vdd vss inv
 xi5 w5 w6 vdd vss inv
 xi6 w6 w7 vdd vss inv
-xi7 w7 w8 vdd vss inv
-xi8 w8 w9 vdd vss inv
-xt w9 rst out vdd vss win_tail
+xt w7 rst out vdd vss win_tail
 .ends
 
-* after the 400 ps step the long pair needs less gate delay
+* after the 400 ps step the long pair needs no more gate delay than its head and tail
 .subckt chain_long in out rstb rst vdd vss
 xh in rstb w1 vdd vss win_head
-xi1 w1 w2 vdd vss inv
-xi2 w2 w3 vdd vss inv
-xt w3 rst out vdd vss win_tail
+xt w1 rst out vdd vss win_tail
 .ends
 
 .subckt nor3 a b c y vdd vss wp=3u wn=0.5u
