@@ -60,12 +60,12 @@ has not been made says so. Figures come from the schematic unless they say other
      - minor
      - Windows sized for a 1 ps decision leave smaller inputs to decide late.
      - Windows and D are sized on the comparator's decision time for a 0.15 ps input.
-     - flash_timing at tt: the middle flash comparator decides in 170, 249, 292 and 294 ps for inputs of 10, 1, 0.15 and 0.01 ps from its threshold. Not run at ss.
+     - flash_timing (hand runs, schematic, pseudo-NMOS comparator): the middle flash comparator decides in 121, 173, 226 and 305 ps at tt and 201, 277, 352 and 463 ps at ss for inputs of 10, 1, 0.15 and 0.01 ps from its threshold, read at its outputs.
    * - R10
      - serious
      - D and the windows built from gate chains sized at ss give about 250 ps at ff where 600 ps is needed.
-     - D and every window are a bias-set SDT cell plus gates. D is now per bin: only the bin 2 pair waits for a comparator whose inputs come 400 ps after its tap, so only it carries the long D (a 400 ps step, a plain cell and six inverters); the other pairs have three plain cells and two inverters.
-     - flash_timing at tt, with the six-gate long D: the select leads its tap by 31 ps for bin 2 and 39 ps for bin 1; the bin 3 and bin 0 cases gave no measurement (the bench's select did not rise, not yet understood). The long D now has two gates, not rerun. conv at tt: done 4.05 to 4.99 ns after the edge, too late (tdc_latency note).
+     - D is per bin: only the bin 2 pair waits for a comparator whose inputs come 400 ps after its tap, so only it carries a 400 ps step of the coarse cell. Every D and the one remaining window are gate chains, as the comparator is a latch whose decision follows gate delays too, and the mux gates take the comparator outputs without a decode (residue_mux_direct.md).
+     - flash_timing (hand runs, schematic): 0.15 ps from each threshold, the later comparator output that opens a pair's gates leads its delayed tap by 34.7, 101.9, 32.0 and 34.5 ps at tt and 67.1, 157.2, 64.1 and 66.6 ps at ss (bins 3, 2, 1, 0). The bin 3 and bin 0 cases had given no figure because the bench searched its thresholds at another time step than its margin runs; that is mended.
    * - R11
      - serious
      - conv's power from a run with RTL logic leaves out the logic's 0.1 mW.
@@ -127,8 +127,8 @@ named with ``signoff sim`` at the corner given.
    * - F4
      - serious
      - Nothing held the capture margin to the next clock edge.
-     - conv prints capture_margin_ns and done_latest_ns; project rows hold them at every corner. The sequencer does not yet close the capture window before the edge.
-     - conv at tt: see the README; the rows are pending.
+     - conv prints capture_margin_ns and done_latest_ns; project rows hold them at every corner. A done can set the capture clock only while the clock is low. conv also prints arm_margin_ns, the first coarse tap after the rise of the TDC reset that arms the flash, held by the row arm_margin.
+     - conv at tt and ff: see the README; at ss conversions are still lost, so those rows are pending there.
    * - F5
      - serious
      - sarsteps measured the all-ones path only.
@@ -152,8 +152,8 @@ named with ``signoff sim`` at the corner given.
    * - F9
      - serious
      - One segment drew 1.19 mW before the logic.
-     - Fewer, leaner cells: one cell a tap, one window, no residue cells but the 400 ps pair.
-     - conv at tt: see the README; the row is pending.
+     - Fewer, leaner cells: one cell a tap, one window, no residue cells but the 400 ps pair, no bin decode.
+     - conv at tt: see the README; the row is pending. A run with each block on its own supply (power_breakdown.md) puts the vtc at 0.23 mW, the sequencer at 0.22 mW and the three TDC blocks at 0.68 mW, against 0.07, 0.03 and 0.50 mW in the plan.
    * - F10
      - fatal
      - The coarse taps were twice their length at the first conversion and shrank over the record.
