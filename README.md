@@ -20,14 +20,14 @@ Jontra is a 6-bit, 200 MS/s two-step time-domain ADC in IHP SG13G2, built from 1
 
 ## Results
 
-Every figure comes from the schematic (no block is drawn yet), nominal unless a sample count is given, from the whole `signoff run` of this cut on a clean clone (CI's command, 97 minutes on 8 cores) unless the run says otherwise; `signoff run signoff/jontra.toml` remakes them all, and `signoff/pending` lists what is not met.
+Every figure comes from the schematic (no block is drawn yet), nominal unless a sample count is given, from the whole `signoff run` of this cut on a clean clone (CI's command, CITIME minutes on 8 cores) unless the run says otherwise; `signoff run signoff/jontra.toml` remakes them all, and `signoff/pending` lists what is not met.
 
 | Row of the specification | Limit | Figure now | Run |
 |---|---|---|---|
-| SNDR at typical | at least 33 dB | 34.3 dB (trim 11, ctrim 4; HD3 -51.8 dBc, SFDR 42.2 dB) | conv, tt |
-| SNDR at every corner | at least 31 dB | 34.3 dB at tt, 34.8 dB at ff (trim 9, ctrim 6; HD3 -45.4 dBc); at ss the trim search stops, since the coarse step wants a ctrim code beyond 0 (doc/notes/ctrim_range.md), and the SAR core alone needs 2.4 ns after the later residue edge (sar_timing, last cut) | conv |
-| Power at typical | at most 1 mW | 1.29 mW (1.13 analog with ibias, 0.16 logic) | conv, tt |
-| Wake-up | at most 50 ns | 17.4 ns at tt and at ff (settled code 47; 14.7 ns for a release 0.3 ns after an edge, 17.4 ns at 2.6 ns); at ss the trim search stops as for conv | wake |
+| SNDR at typical | at least 33 dB | 34.56 dB (trim 10, ctrim 5; HD3 -42.6 dBc, SFDR 42.6 dB) | conv, tt |
+| SNDR at every corner | at least 31 dB | 34.56 dB at tt, 33.43 dB at ff (trim 9, ctrim 6; HD3 -45.8 dBc, SFDR 42.9 dB); at ss the trim search finds trim 12 and ctrim 2, but done comes after the next edge (5.23 ns after its own in the first conversion of each segment), so conv stops at the first forced reset | conv |
+| Power at typical | at most 1 mW | 1.33 mW (1.14 analog with ibias, 0.19 logic); by block in doc/notes/power_breakdown.md | conv, tt |
+| Wake-up | at most 50 ns | 17.4 ns at tt and at ff (settled code 47; 14.7 ns for a release 0.3 ns after an edge, 17.4 ns at 2.6 ns); at ss the reference run loses its done, as conv does | wake |
 | Power-down current at ff | at most 10 uA | 7.78 uA | pdcur, ff |
 | SDT step mismatch, extracted | sigma at most 3 ps | core not drawn; on the schematic 12.5, 11.2, 6.5, 4.9 ps (200, 100, 50, 25 ps steps), 9.6, 7.2, 6.2 ps on the second path | sarsteps, tt, 20 samples |
 | Coarse step mismatch | sigma at most 3 ps | 43.1, 25.1, 33.3 ps | coarsesteps, tt, 20 samples |
