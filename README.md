@@ -20,7 +20,7 @@ Jontra is a 6-bit, 200 MS/s two-step time-domain ADC in IHP SG13G2, built from 1
 
 ## Results
 
-Every figure comes from the schematic (no block is drawn yet), nominal unless a sample count is given, from the whole `signoff run` of this cut on a clean clone (CI's command, CITIME minutes on 8 cores) unless the run says otherwise; `signoff run signoff/jontra.toml` remakes them all, and `signoff/pending` lists what is not met.
+Every figure comes from the schematic (no block is drawn yet), nominal unless a sample count is given, from the whole `signoff run` of this cut on a clean clone (CI's command, 82 minutes on 8 cores, of commit 4941ecd; the planted fault's patch did not apply there and was mended after it, see below) unless the run says otherwise; `signoff run signoff/jontra.toml` remakes them all, and `signoff/pending` lists what is not met.
 
 | Row of the specification | Limit | Figure now | Run |
 |---|---|---|---|
@@ -28,32 +28,33 @@ Every figure comes from the schematic (no block is drawn yet), nominal unless a 
 | SNDR at every corner | at least 31 dB | 34.56 dB at tt, 33.43 dB at ff (trim 9, ctrim 6; HD3 -45.8 dBc, SFDR 42.9 dB); at ss the trim search finds trim 12 and ctrim 2, but done comes after the next edge (5.23 ns after its own in the first conversion of each segment), so conv stops at the first forced reset | conv |
 | Power at typical | at most 1 mW | 1.33 mW (1.14 analog with ibias, 0.19 logic); by block in doc/notes/power_breakdown.md | conv, tt |
 | Wake-up | at most 50 ns | 17.4 ns at tt and at ff (settled code 47; 14.7 ns for a release 0.3 ns after an edge, 17.4 ns at 2.6 ns); at ss the reference run loses its done, as conv does | wake |
-| Power-down current at ff | at most 10 uA | 7.78 uA | pdcur, ff |
-| SDT step mismatch, extracted | sigma at most 3 ps | core not drawn; on the schematic 12.5, 11.2, 6.5, 4.9 ps (200, 100, 50, 25 ps steps), 9.6, 7.2, 6.2 ps on the second path | sarsteps, tt, 20 samples |
-| Coarse step mismatch | sigma at most 3 ps | 43.1, 25.1, 33.3 ps | coarsesteps, tt, 20 samples |
+| Power-down current at ff | at most 10 uA | 7.65 uA | pdcur, ff |
+| SDT step mismatch, extracted | sigma at most 3 ps | core not drawn; on the schematic 12.5, 7.4, 5.5, 5.0 ps (200, 100, 50, 25 ps steps), 8.5, 7.3, 5.6 ps on the second path | sarsteps, tt, 20 samples |
+| Coarse step mismatch | sigma at most 3 ps | 42.6, 28.5, 23.6 ps | coarsesteps, tt, 20 samples |
 | DNL, INL from the model | 0.5, 0.75 LSB | model not built | model |
 
 | Block figure | Value | Run |
 |---|---|---|
-| SAR steps, both decision paths | 206.8, 103.4, 51.7, 25.2 ps; 104.6, 51.9, 25.9 ps at tt; 216.5, 106.6, 49.3, 22.2 ps and 107.7, 50.3, 21.1 ps at ss; 215.7, 107.3, 55.5, 25.3 ps and 109.5, 56.6, 28.6 ps at ff | sarsteps; ss and ff alone on the last cut |
-| Coarse steps, p and n to e and l, ctrim 3 | 406.1, 398.4, 400.5 ps at tt; 484.2, 439.8, 442.5 ps at ss; 387.5, 401.8, 405.8 ps at ff (the narrow p+800 tap, ctrim_range.md) | coarsesteps in conv's trim search; ss and ff on the last cut |
-| Trim search | tt: trim 11, ctrim 4, coarse step 413.8 ps for a SAR LSB of 25.91 ps; ff: trim 9, ctrim 6; ss: stopped, 16 LSBs are 408.2 ps and code 0 gives 418.7 ps | conv |
-| Comparator decision, 10 / 1 / 0.15 ps input | 81, 140, 189 ps at tt; 147, 233, 305 ps at ss; 58, 99, 132 ps at ff (pseudo-NMOS latch; the NAND2 latch of the last cut took 134, 223, 330 ps at tt and 233, 459, 605 ps at ss, bisected at 5 ps) | sar_timing, signoff sim at each corner |
+| SAR steps, both decision paths | 207.1, 103.0, 52.4, 26.5 ps and 104.8, 52.7, 27.2 ps at tt; 216.3, 106.4, 53.1, 25.3 ps and 107.7, 52.9, 24.9 ps at ss; 216.0, 106.5, 53.4, 26.7 ps and 109.3, 54.7, 28.2 ps at ff | sarsteps at tt; conv's trim search at ss and ff |
+| Coarse steps, p and n to e and l, ctrim 3 | 392.3, 383.4, 387.7 ps at tt; 465.9, 421.6, 426.7 ps at ss; 375.2, 387.5, 393.1 ps at ff (the narrow p+800 tap, ctrim_range.md) | coarsesteps in conv's trim search |
+| Trim search | tt: trim 10, ctrim 5, coarse step 419.8 ps for a SAR LSB of 26.19 ps; ss: trim 12, ctrim 2, 422.1 ps for 26.45 ps; ff: trim 9, ctrim 6, 435.1 ps for 27.06 ps | conv |
+| Comparator decision, 10 / 1 / 0.15 ps input | 81, 140, 189 ps at tt; 147, 233, 305 ps at ss; 58, 99, 132 ps at ff in the SAR core (the NAND2 latch of the last cut took 134, 223, 330 ps at tt); the middle flash comparator, read at its outputs, 121, 173, 226 ps at tt and 201, 277, 352 ps at ss | sar_timing and flash_timing, signoff sim and hand runs |
 | Leg margin of decision 1, 10 / 1 / 0.15 ps | 160, 102, 52 ps at tt; 241, 156, 84 ps at ss; 115, 74, 40 ps at ff | sar_timing, signoff sim at each corner |
 | SAR core, later residue edge to done | 1.49 ns at tt, 2.25 ns at ss, 1.10 ns at ff (residue 100 ps) | sar_timing, signoff sim at each corner |
+| Residue mux margin, 0.15 ps from each threshold | 34.7, 101.9, 32.0, 34.5 ps at tt and 67.1, 157.2, 64.1, 66.6 ps at ss (bins 3, 2, 1, 0; the later selecting comparator output ahead of its delayed tap) | flash_timing, hand runs |
 | SDT cell jitter (estimate from .noise) | 0.84, 0.77, 0.96 ps at tt, ss, ff for the SAR's slow stage-1 cell; 0.29 to 0.31 ps with every leg on; 2.7, 2.6, 2.9 ps for the coarse p+800 tap (doc/notes/jitter_estimate.md) | sdt_noise, signoff sim at each corner |
-| done and capture clock after the edge, sine | latest done 4.36 ns and capture margin 0.29 ns at tt; latest done 3.70 ns and capture margin 1.06 ns at ff (budgets 3.3 ns at tt, 3.2 ns at ff, margin 0.35 ns) | conv |
-| Coarse taps, first to last conversion of the record | -0.25, +0.58, +0.20% at tt; -0.28, +0.86, +0.27% at ff (n+400, p+400, p+800); after a wake release +1.7, +0.35, +0.25% at tt and +1.9, +0.17, +0.05% at ff | conv, wake |
-| DC check, +0.3 V and -0.3 V | 54 and 10 at tt and at ff (ideal 56 and 8) | conv |
-| Power at ff | 1.74 mW (1.48 analog with ibias, 0.26 logic) | conv, ff |
-| Missed done (review case S2) | one rst_force pulse, no valid code until it ends, a valid code equal to the one before four periods after the lost conversion; the sampler tracks 4.73 ns after the forced reset | missed_done, tt |
+| done and capture clock after the edge, sine | latest done 4.08 ns, capture margin 0.57 ns and arm margin 0.145 ns at tt; 3.57 ns, 1.19 ns and 0.48 ns at ff (budgets 3.3 ns at tt, 3.2 ns at ff, margin 0.35 ns; the arm margin is the first coarse tap after the rise of the TDC reset) | conv |
+| Coarse taps, first to last conversion of the record | +0.01, +0.56, +0.17% at tt; -0.04, +0.61, +0.16% at ff (n+400, p+400, p+800); after a wake release, from the first valid code, within 0.15% at tt and 0.10% at ff | conv, wake |
+| DC check, +0.3 V and -0.3 V | 55 and 9 at tt, 54 and 10 at ff (ideal 56 and 8) | conv |
+| Power at ff | 1.77 mW (1.51 analog with ibias, 0.26 logic) | conv, ff |
+| Missed done (review case S2) | one rst_force pulse, no valid code until it ends, a valid code equal to the one before (46) four periods after the lost conversion; the sampler tracks 4.57 ns after the forced reset | missed_done, tt |
 | Bias block in power-down, with ibias | 3.6 to 3.9 uA; no line moves at release | bias_trim, tt, ss, ff, last cut |
 
-The converter fits its conversions within the period at tt and ff, but its done comes later than the timing budget, by about 1.1 ns at tt and 0.5 ns at ff. At ss the time comparator's regeneration slows by about five times (doc/notes/tcomp_decision_time.md) and the SAR core needs 2.4 ns. ctrim does not reach the coarse-to-fine ratio at ss, where the trim search stops (its range ends 2.5% short), and the three coarse steps differ by up to 10% there. Power, the step mismatch and CI's running time (about 490 CPU-minutes against 240, doc/notes/bench_cpu.md) are the other open items; doc/design_review.rst has the run behind each finding of both reviews.
+The converter fits its conversions within the period at tt and ff, but its done comes later than the timing budget, by about 0.8 ns at tt and 0.4 ns at ff. The sinks start 0.43 ns after the clock edge where the plan has 0.1 ns, the detector and edge latch take about 0.36 ns, and the SAR core 1.5 ns where the plan has 1.2 ns (doc/notes/tdc_latency.md). At ss done comes 5.23 ns after its edge, so every conversion there is lost; the SAR core alone needs 2.26 ns. Wider SDT legs shortened the SAR core by up to 200 ps at tt but lost its binary weights at ff (sar_cell_current.md); in the coarse taps alone they brought each tap from 190 to 140 ps at tt and kept the coarse steps, on the branch coarse-fast, which conv has not yet run. Power (doc/notes/power_breakdown.md), the step mismatch and CI's running time are the other open items; doc/design_review.rst has the run behind each finding of both reviews.
 
 ## Setting up and running
 
-The project needs the `signoff` command, which judges every figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. The CI run of this cut, in a fresh clone, ended `SIGNOFF OPEN jontra (not signed off)` after 97 minutes on 8 cores. ngspice 45 with the Icarus co-simulation library, Icarus Verilog, Yosys with read_slang and the IHP SG13G2 kit under `$PDK_ROOT` must be installed.
+The project needs the `signoff` command, which judges every figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. The last whole CI run, of commit 4941ecd in a fresh clone, took 82 minutes on 8 cores and ended `SIGNOFF FAIL`: every failing row of the specification stood in `signoff/pending`, but the planted fault's patch no longer applied to the SAR core, whose stage-2 legs had been set again for the new comparator. The patch now follows them; `signoff run signoff/jontra.toml --only faults` on a fresh clone of the mended commit is the only part run again. ngspice 45 with the Icarus co-simulation library, Icarus Verilog, Yosys with read_slang and the IHP SG13G2 kit under `$PDK_ROOT` must be installed.
 
 On a fresh clone, the main job and the tests are:
 

@@ -45,3 +45,7 @@ The logic power run (the synthesised netlist on the kit's cells over the whole r
 ## Fourth cut
 
 The whole CI run of this cut took 5990 s on this machine's 8 cores (spec 5609 s, faults 330 s), against 5812 s for the third cut. ctrim's wider range lets the trim search at ss choose its codes, and conv and wake at ss then stop at the first forced reset, since done comes after the next edge. Once ss converts, its conv and wake add about 130 CPU-minutes, and CI would pass 120 minutes unless the converter benches get cheaper first.
+
+## Fifth cut
+
+The whole CI run of this cut took 4917 s of wall time and 566 CPU-minutes on this machine's 8 cores (spec 4873 s), with one hand simulation beside it for its first 30 minutes. conv and wake at ss still stop at their first forced reset. ngspice's KLU solver ran a 17 ns converter deck only 4% faster than SPARSE (power_breakdown.md), so the solver is not the lever; the cost lies in the device evaluations of about 1300 transistors.
