@@ -54,7 +54,7 @@ The converter fits its conversions within the period at tt and ff, but its done 
 
 ## Setting up and running
 
-The project needs the `signoff` command, which judges every figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. The last whole CI run, of commit 4941ecd in a fresh clone, took 82 minutes on 8 cores and ended `SIGNOFF FAIL`: every failing row of the specification stood in `signoff/pending`, but the planted fault's patch no longer applied to the SAR core, whose stage-2 legs had been set again for the new comparator. The patch now follows them; `signoff run signoff/jontra.toml --only faults` on a fresh clone of the mended commit is the only part run again. ngspice 45 with the Icarus co-simulation library, Icarus Verilog, Yosys with read_slang and the IHP SG13G2 kit under `$PDK_ROOT` must be installed.
+The project needs the `signoff` command, which judges every figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. The last whole CI run, of commit 4941ecd in a fresh clone, took 82 minutes on 8 cores and ended `SIGNOFF FAIL`: every failing row of the specification stood in `signoff/pending`, but the planted fault's patch no longer applied to the SAR core, whose stage-2 legs had been set again for the new comparator. The patch now follows them. On a fresh clone of the mended commit, `signoff run signoff/jontra.toml --only faults` applied it and read sar_step100_nominal at 4.66 ps against 90 to 110 ps, so the fault is caught (the same row read 103.05 ps without it in the CI run above); the check's clean comparison, a whole run of the specification, was stopped unfinished, so the check itself gave no verdict. ngspice 45 with the Icarus co-simulation library, Icarus Verilog, Yosys with read_slang and the IHP SG13G2 kit under `$PDK_ROOT` must be installed.
 
 On a fresh clone, the main job and the tests are:
 
