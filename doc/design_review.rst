@@ -65,7 +65,7 @@ has not been made says so. Figures come from the schematic unless they say other
      - serious
      - D and the windows built from gate chains sized at ss give about 250 ps at ff where 600 ps is needed.
      - D is per bin: only the bin 2 pair waits for a comparator whose inputs come 400 ps after its tap, so only it carries a 400 ps step of the coarse cell. Every D and the one remaining window are gate chains, as the comparator is a latch whose decision follows gate delays too, and the mux gates take the comparator outputs without a decode (residue_mux_direct.md).
-     - flash_timing (hand runs, schematic): 0.15 ps from each threshold, the later comparator output that opens a pair's gates leads its delayed tap by 34.7, 101.9, 32.0 and 34.5 ps at tt and 67.1, 157.2, 64.1 and 66.6 ps at ss (bins 3, 2, 1, 0). The bin 3 and bin 0 cases had given no figure because the bench searched its thresholds at another time step than its margin runs; that is mended.
+     - flash_timing (hand runs, schematic): 0.15 ps from each threshold, the later comparator output that opens a pair's gates leads its delayed tap by 34.7, 101.9, 32.0 and 34.5 ps at tt, 67.1, 157.2, 64.1 and 66.6 ps at ss and 22.1, 64.9, 19.4 and 22.6 ps at ff (bins 3, 2, 1, 0). The bin 3 and bin 0 cases had given no figure because the bench searched its thresholds at another time step than its margin runs; that is mended.
    * - R11
      - serious
      - conv's power from a run with RTL logic leaves out the logic's 0.1 mW.

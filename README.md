@@ -41,7 +41,7 @@ Every figure comes from the schematic (no block is drawn yet), nominal unless a 
 | Comparator decision, 10 / 1 / 0.15 ps input | 81, 140, 189 ps at tt; 147, 233, 305 ps at ss; 58, 99, 132 ps at ff in the SAR core (the NAND2 latch of the last cut took 134, 223, 330 ps at tt); the middle flash comparator, read at its outputs, 121, 173, 226 ps at tt and 201, 277, 352 ps at ss | sar_timing and flash_timing, signoff sim and hand runs |
 | Leg margin of decision 1, 10 / 1 / 0.15 ps | 160, 102, 52 ps at tt; 241, 156, 84 ps at ss; 115, 74, 40 ps at ff | sar_timing, signoff sim at each corner |
 | SAR core, later residue edge to done | 1.49 ns at tt, 2.25 ns at ss, 1.10 ns at ff (residue 100 ps) | sar_timing, signoff sim at each corner |
-| Residue mux margin, 0.15 ps from each threshold | 34.7, 101.9, 32.0, 34.5 ps at tt and 67.1, 157.2, 64.1, 66.6 ps at ss (bins 3, 2, 1, 0; the later selecting comparator output ahead of its delayed tap) | flash_timing, hand runs |
+| Residue mux margin, 0.15 ps from each threshold | 34.7, 101.9, 32.0, 34.5 ps at tt, 67.1, 157.2, 64.1, 66.6 ps at ss and 22.1, 64.9, 19.4, 22.6 ps at ff (bins 3, 2, 1, 0; the later selecting comparator output ahead of its delayed tap) | flash_timing, hand runs at tt and ss, signoff sim at ff |
 | SDT cell jitter (estimate from .noise) | 0.84, 0.77, 0.96 ps at tt, ss, ff for the SAR's slow stage-1 cell; 0.29 to 0.31 ps with every leg on; 2.7, 2.6, 2.9 ps for the coarse p+800 tap (doc/notes/jitter_estimate.md) | sdt_noise, signoff sim at each corner |
 | done and capture clock after the edge, sine | latest done 4.08 ns, capture margin 0.57 ns and arm margin 0.145 ns at tt; 3.57 ns, 1.19 ns and 0.48 ns at ff (budgets 3.3 ns at tt, 3.2 ns at ff, margin 0.35 ns; the arm margin is the first coarse tap after the rise of the TDC reset) | conv |
 | Coarse taps, first to last conversion of the record | +0.01, +0.56, +0.17% at tt; -0.04, +0.61, +0.16% at ff (n+400, p+400, p+800); after a wake release, from the first valid code, within 0.15% at tt and 0.10% at ff | conv, wake |
