@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from converter import (CODE_WAVES, DVDD, FIRST_CONVERSION, HEADER, JOBS, LOGIC, PERIOD, STDCELLS, TAP_WAVES,  # noqa: E402
+from converter import (BLOCKS, CODE_WAVES, DVDD, FIRST_CONVERSION, HEADER, JOBS, LOGIC, PERIOD, STDCELLS, TAP_WAVES, TDC,  # noqa: E402
                        TIMING_WAVES, VCM, VDD, VVP, WORK, bench, converter_deck, current_measures, edge, print_taps,
                        read_code_stream, run_converter, tap_delays)
 from trim import shared_search  # noqa: E402
@@ -75,14 +75,16 @@ def segment(index, trim, ctrim):
     # the last code is out half a period after the edge that follows its conversion
     stop = edge(edges[-1] + 1) + PERIOD / 2 + 0.2e-9
     waves = {"codes": CODE_WAVES, "timing": TIMING_WAVES, "taps": TAP_WAVES}
-    log = run_converter(converter_deck(name, sine_inputs(index), trim, ctrim, stop, waves, current_measures(first, last),
-                                       stop_on_forced_reset=True), WORK / name, name)
+    log = run_converter(converter_deck(name, sine_inputs(index), trim, ctrim, stop, waves,
+                                       current_measures(first, last, by_block=True), stop_on_forced_reset=True,
+                                       by_block=True), WORK / name, name)
     folder = WORK / name
     timing = [(done - edge(k) if done else None, capture - edge(k) if capture else None)
               for k, (done, capture) in zip(edges, done_times(folder, name, edges))]
     taps = tap_delays(folder, name, edges)
     arms = arm_margins(folder, name, edges)
-    return read_code_stream(folder, name, edges), timing, taps, values(log, ["ivdd_a", "iib_a"], name), arms
+    currents = values(log, ["ivdd_a", "iib_a"] + [f"iblock_{block}_a" for block in BLOCKS.values()], name)
+    return read_code_stream(folder, name, edges), timing, taps, currents, arms
 
 
 def dc_points(trim, ctrim):
@@ -186,6 +188,12 @@ def main():
     print("codes: " + " ".join(str(code) if valid else f"({code})" for code, valid in stream))
     codes = [code for code, _ in stream]
     plogic = logic_power(codes, [capture for _, capture in timing])
+    blocks = {block: np.mean([result[3][f"iblock_{block}_a"] for result in results]) * VDD
+              for block in BLOCKS.values()}
+    for block, power in blocks.items():
+        print(f"power_{block}_mw = {power * 1e3:.4f}")
+    print(f"power_ibias_mw = {ibias * VDD * 1e3:.4f}")
+    print(f"power_tdc_mw = {sum(blocks[block] for block in TDC) * 1e3:.4f}")
     print(f"power_analog_mw = {(ianalog + ibias) * VDD * 1e3:.4f}")
     print(f"power_logic_mw = {plogic * 1e3:.4f}")
     print(f"power_mw = {((ianalog + ibias) * VDD + plogic) * 1e3:.4f}")

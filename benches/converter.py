@@ -90,6 +90,41 @@ rclk clk_src clk 100
 CORE = ("xcore vinp vinn clk pd ibias trim3 trim2 trim1 trim0 ctrim2 ctrim1 ctrim0 pd_a rst_force clk_g capclk "
         "therm2 therm1 therm0 sar3 sar2 sar1 sar0 vdd 0 jontra_core\n")
 
+# power by block: instance of jontra_core and the block it holds
+BLOCKS = {"xbias": "bias", "xsamp": "sampler", "xvtc": "vtc", "xseq": "sequencer", "xcrs": "coarse",
+          "xres": "residue_sel", "xsar": "sar_core"}
+TDC = ("coarse", "residue_sel", "sar_core")
+
+
+def split_core():
+    """jontra_core as spice/jontra_core.spice wires it, with each block on a supply pin of its
+    own, fed from vdd through a zero-volt source (vsup_BLOCK), and the instance that uses it."""
+    body, ports = [], None
+    for line in (ROOT / "spice/jontra_core.spice").read_text().splitlines():
+        if line.startswith("+") and body:
+            body[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith("*"):
+            body.append(line.strip())
+    out = []
+    for line in body:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            ports = words[2:]
+            out.append(" ".join([".subckt", "jontra_core_split", *ports, *(f"vdd_{b}" for b in BLOCKS.values())]))
+        elif words[0] in BLOCKS:
+            if words[-3:-1] != ["vdd", "vss"]:
+                raise SimulationError(f"jontra_core: {words[0]} does not end in vdd vss")
+            out.append(" ".join(words[:-3] + [f"vdd_{BLOCKS[words[0]]}", "vss", words[-1]]))
+        elif words[0].lower().startswith("x"):
+            raise SimulationError(f"jontra_core: instance {words[0]} is not a known block")
+        else:
+            out.append(line)
+    if ports is None or ports[-2:] != ["vdd", "vss"]:
+        raise SimulationError("jontra_core: no .subckt line ending in vdd vss")
+    sources = "".join(f"vsup_{b} vdd vdd_{b} 0\n" for b in BLOCKS.values())
+    instance = CORE.replace(" jontra_core\n", " " + " ".join(f"vdd_{b}" for b in BLOCKS.values()) + " jontra_core_split\n")
+    return "\n".join(out) + "\n" + sources + instance
+
 RELEASE = 0.8e-9
 RESET = f"""vrst rst_src 0 pwl(0 {DVDD} 0.5n {DVDD} 0.55n 0 {RELEASE - 50e-12:.4e} 0 {RELEASE:.4e} {DVDD})
 rrst rst_src rst_n 100
@@ -195,18 +230,23 @@ WATCH_FROM = 2e-9                       # rst_force is unknown until the logic's
 
 
 def converter_deck(name, inputs, trim, ctrim, stop, waves, measures="", logic=None, ic=None, logic_cells=False,
-                   save=("i(vdd)", "i(vib)"), stop_on_forced_reset=False):
+                   save=("i(vdd)", "i(vib)"), stop_on_forced_reset=False, by_block=False):
     """The whole converter from uic, the bias block at its operating point unless ic is given.
 
     waves maps a file suffix to the nodes written there by wrdata; measures are control lines
     run after the transient, on the waves and on save. With stop_on_forced_reset the run ends
     at the first forced reset, since a lost conversion spoils the record, and prints
-    FORCED_RESET; run_converter() turns that into an error.
+    FORCED_RESET; run_converter() turns that into an error. With by_block each block of
+    jontra_core draws from its own zero-volt source (split_core()).
     """
     if ic is None:
         ic = bias_ic(trim, ctrim, WORK / name)
     text, held = ic
     saved = {node for nodes in waves.values() for node in nodes} | set(save)
+    core = CORE
+    if by_block:
+        core = split_core()
+        saved |= {f"i(vsup_{block})" for block in BLOCKS.values()}
     watch, pause, flag = "", "", ""
     if stop_on_forced_reset:
         level = 0.9 * DVDD
@@ -220,7 +260,7 @@ end
 """
     written = "".join(f"wrdata {name}_{suffix}.txt {' '.join(nodes)}\n" for suffix, nodes in waves.items())
     cells = f'.include "{LOGIC}"\n' if logic_cells else ""
-    return (head(f"{name}", logic=True) + cells + supplies(held) + trims(trim, ctrim) + clock() + inputs + CORE
+    return (head(f"{name}", logic=True) + cells + supplies(held) + trims(trim, ctrim) + clock() + inputs + core
             + (logic or rtl_logic()) + watch + text + f"""
 .control
 set num_threads=1
@@ -246,13 +286,19 @@ def run_converter(deck, folder, name):
     return log
 
 
-def current_measures(first, last):
-    """Average supply currents from first to last, printed as ivdd_a and iib_a."""
-    return f"""meas tran ivdd avg i(vdd) from={first:.4e} to={last:.4e}
+def current_measures(first, last, by_block=False):
+    """Average supply currents from first to last, printed as ivdd_a and iib_a, and with
+    by_block each block's as iblock_BLOCK_a."""
+    text = f"""meas tran ivdd avg i(vdd) from={first:.4e} to={last:.4e}
 meas tran iib avg i(vib) from={first:.4e} to={last:.4e}
 echo "ivdd_a = $&ivdd"
 echo "iib_a = $&iib"
 """
+    for block in BLOCKS.values() if by_block else ():
+        text += f"""meas tran q_{block} avg i(vsup_{block}) from={first:.4e} to={last:.4e}
+echo "iblock_{block}_a = $&q_{block}"
+"""
+    return text
 
 
 CODE_WAVES = ["v(code0)", "v(code1)", "v(code2)", "v(code3)", "v(code4)", "v(code5)", "v(valid)"]
