@@ -82,8 +82,8 @@ def ramp_current(code):
 
 
 def coarse_current(code):
-    """Coarse leg current over the SAR legs': 83 units and 4 a code below 7, against 94."""
-    return ((83 + 4 * (7 - code)) / 94) ** 0.94
+    """Coarse leg current over the SAR legs': 21 slices and one a code below 7, against 24."""
+    return (21 + 7 - code) / 24
 
 
 @dataclass

@@ -1,41 +1,46 @@
 .subckt bias ibias pd_a trim3 trim2 trim1 trim0 ctrim2 ctrim1 ctrim0 vbn_ramp vcas vbn_sdt vbn_crs vdd vss
 
-* Every branch stays on in power-down (3.9 uA with ibias at ff), so release moves no
-* line and wake-up never waits for the bias; pd_a is not used here. The loads of the lines,
-* the vtc sinks and the SDT legs, draw nothing in power-down.
+* Every branch stays on in power-down, so release moves no line and wake-up never waits
+* for the bias; pd_a is not used here. The loads of the lines, the vtc sinks and the SDT
+* legs, draw nothing in power-down.
 
-* reference diode, 50 units of 40 nA, on in power-down
-xm0 ibias ibias vss vss sg13_lv_nmos w=0.3u l=4u m=50
+* Delay-leg lines. Each line diode is a stack of the cells' leg unit (1/4 um, about 6 uA at
+* 0.60 V at tt), levels in series and parallel units in each level, so a leg carries the
+* diode current times levels over units at every corner. ibias itself is the SAR line's
+* current; the coarse line and the ramp reference come from it through one NMOS stack on
+* the SAR line and one PMOS diode. Common error of a leg's current by the kit's figures
+* (delvto, factuo, W and L of each instance), device by device in doc/notes/bias_common_error.md:
+* vbn_sdt 0.19%, vbn_crs 0.37%. Added supply current 1.5 uA; every node is always on.
+xpi vbn_sdt vdd ibias vss sg13_lv_nmos w=2u l=0.13u         $ always on, with xpip: the pin 20 mV above the line at ss
+xpip ibias vss vbn_sdt vdd sg13_lv_pmos w=2u l=0.13u
+xsd vbn_sdt vss bias_line12x4                               $ 2 uA; 0.19%
+xcs vbn_sdt vss cap_cmim w=36.5u l=36.5u                    $ 2 pF: the legs' drains kick the line at every edge
+xn1 vbp_d vbn_sdt vss bias_line16x2                         $ 0.75 uA; 0.21%
+xp0 vbp_d vbp_d vdd vdd sg13_lv_pmos w=12u l=40u            $ gm/I 7.5, 480 um2: 0.08%; leaves xn1 0.4 V at ss
+* coarse: 21 slices of 24 and 1, 2 and 4 more on low ctrim bits, 1.167 (code 0) to 0.875
+* (code 7) of the SAR legs' current, 1/24 a code (doc/notes/ctrim_range.md). The slices
+* are narrowed for the narrow-width effect of the PMOS at L = 40 um (within 1% at every corner).
+xpc vbn_crs vbp_d vdd vdd sg13_lv_pmos w=10.46u l=40u       $ 0.08%
+xpt0 dt0 vbp_d vdd vdd sg13_lv_pmos w=0.39u l=40u
+xpt1 dt1 vbp_d vdd vdd sg13_lv_pmos w=0.865u l=40u
+xpt2 dt2 vbp_d vdd vdd sg13_lv_pmos w=1.88u l=40u
+xst0 vbn_crs ctrim0 dt0 vdd sg13_lv_pmos w=0.3u l=1u        $ long, for leakage at ff
+xst1 vbn_crs ctrim1 dt1 vdd sg13_lv_pmos w=0.3u l=1u
+xst2 vbn_crs ctrim2 dt2 vdd sg13_lv_pmos w=0.3u l=1u
+xcd vbn_crs vbn_crs vss bias_line16x2                       $ 0.75 uA at 1.0; 0.21%
+xccr vbn_crs vss cap_cmim w=36.5u l=36.5u                   $ 2 pF
+* ramp reference: 0.4 uA into ten units of 40 nA, the density of the former 2 uA ibias diode
+xpr ibr vbp_d vdd vdd sg13_lv_pmos w=6.31u l=40u            $ 0.4 uA
+xm0 ibr ibr vss vss sg13_lv_nmos w=0.3u l=4u m=10
 
-* Delay-leg lines. Nothing here switches: the lines keep their working value
-* in power-down, so wake-up does not wait for them. Cost 0.42 uA.
-xn0 vbp_d ibias vss vss sg13_lv_nmos w=0.3u l=4u m=3      $ 120 nA
-xp0 vbp_d vbp_d vdd vdd sg13_lv_pmos w=0.3u l=2u m=137    $ 0.88 nA units
-xps vbn_sdt vbp_d vdd vdd sg13_lv_pmos w=0.3u l=2u m=94   $ 82 nA
-xsd vbn_sdt vss bias_stack
-xcs vbn_sdt vss cap_cmim w=36.5u l=36.5u                  $ 2 pF: the legs' drains kick the line at every edge
-* coarse: 83 units plus 4, 8 and 16 on low ctrim bits, about 4% of speed a code from
-* 1.18 (code 0) to 0.88 (code 7) of sdt: the coarse-to-fine ratio moves by about 15% from tt to
-* ss and 6% to ff (doc/notes/ctrim_range.md). The legs follow the stack current with an
-* exponent of 0.94.
-xpc vbn_crs vbp_d vdd vdd sg13_lv_pmos w=0.3u l=2u m=83
-xpt0 dt0 vbp_d vdd vdd sg13_lv_pmos w=0.3u l=2u m=4
-xpt1 dt1 vbp_d vdd vdd sg13_lv_pmos w=0.3u l=2u m=8
-xpt2 dt2 vbp_d vdd vdd sg13_lv_pmos w=0.3u l=2u m=16
-xst0 vbn_crs ctrim0 dt0 vdd sg13_lv_pmos w=0.3u l=1u             $ long, for leakage at ff
-xst1 vbn_crs ctrim1 dt1 vdd sg13_lv_pmos w=0.3u l=1u             $ long, for leakage at ff
-xst2 vbn_crs ctrim2 dt2 vdd sg13_lv_pmos w=0.3u l=1u             $ long, for leakage at ff
-xcd vbn_crs vss bias_stack
-xcc2 vbn_crs vss cap_cmim w=36.5u l=36.5u                 $ 2 pF
-
-* ramp legs on ibias: 14 fixed, binary trim 1 to 8 units. They and the PMOS diode stay on in
-* power-down (under 1.2 uA), so ibias and vbp_r never move at release.
-xrk vbp_r ibias vss vss sg13_lv_nmos w=0.3u l=4u m=4
-xrf drf ibias vss vss sg13_lv_nmos w=0.3u l=4u m=10
-xr0 dr0 ibias vss vss sg13_lv_nmos w=0.3u l=4u m=1
-xr1 dr1 ibias vss vss sg13_lv_nmos w=0.3u l=4u m=2
-xr2 dr2 ibias vss vss sg13_lv_nmos w=0.3u l=4u m=4
-xr3 dr3 ibias vss vss sg13_lv_nmos w=0.3u l=4u m=8
+* ramp legs on ibr: 14 fixed, binary trim 1 to 8 units. They and the PMOS diode stay on in
+* power-down (under 1.2 uA), so ibr and vbp_r never move at release.
+xrk vbp_r ibr vss vss sg13_lv_nmos w=0.3u l=4u m=4
+xrf drf ibr vss vss sg13_lv_nmos w=0.3u l=4u m=10
+xr0 dr0 ibr vss vss sg13_lv_nmos w=0.3u l=4u m=1
+xr1 dr1 ibr vss vss sg13_lv_nmos w=0.3u l=4u m=2
+xr2 dr2 ibr vss vss sg13_lv_nmos w=0.3u l=4u m=4
+xr3 dr3 ibr vss vss sg13_lv_nmos w=0.3u l=4u m=8
 xtf vbp_r vdd drf vss sg13_lv_nmos w=1.0u l=0.13u        $ matches the trim switches' drop
 xt0 vbp_r trim0 dr0 vss sg13_lv_nmos w=0.3u l=0.13u
 xt1 vbp_r trim1 dr1 vss sg13_lv_nmos w=0.3u l=0.13u
@@ -59,24 +64,41 @@ xcc5 cc4 vcas vss vss sg13_lv_nmos w=0.15u l=8u
 xcv vcas vss cap_cmim w=18u l=18u                         $ 0.5 pF
 .ends bias
 
-* 32 line units in series carry what one unit carries at the same gate, divided by 32
-.subckt bias_stack d s
-xa d d a1 s bias_stack8
-xb a1 d a2 s bias_stack8
-xc a2 d a3 s bias_stack8
-xd a3 d s s bias_stack8
-.ends bias_stack
+* 12 levels of 4 leg units: the SAR line diode
+.subckt bias_line12x4 d s
+xm1 d d n1 s sg13_lv_nmos w=1u l=4u m=4
+xm2 n1 d n2 s sg13_lv_nmos w=1u l=4u m=4
+xm3 n2 d n3 s sg13_lv_nmos w=1u l=4u m=4
+xm4 n3 d n4 s sg13_lv_nmos w=1u l=4u m=4
+xm5 n4 d n5 s sg13_lv_nmos w=1u l=4u m=4
+xm6 n5 d n6 s sg13_lv_nmos w=1u l=4u m=4
+xm7 n6 d n7 s sg13_lv_nmos w=1u l=4u m=4
+xm8 n7 d n8 s sg13_lv_nmos w=1u l=4u m=4
+xm9 n8 d n9 s sg13_lv_nmos w=1u l=4u m=4
+xm10 n9 d n10 s sg13_lv_nmos w=1u l=4u m=4
+xm11 n10 d n11 s sg13_lv_nmos w=1u l=4u m=4
+xm12 n11 d s s sg13_lv_nmos w=1u l=4u m=4
+.ends bias_line12x4
 
-.subckt bias_stack8 d g s b
-xm1 d g n1 b sg13_lv_nmos w=0.5u l=1u
-xm2 n1 g n2 b sg13_lv_nmos w=0.5u l=1u
-xm3 n2 g n3 b sg13_lv_nmos w=0.5u l=1u
-xm4 n3 g n4 b sg13_lv_nmos w=0.5u l=1u
-xm5 n4 g n5 b sg13_lv_nmos w=0.5u l=1u
-xm6 n5 g n6 b sg13_lv_nmos w=0.5u l=1u
-xm7 n6 g n7 b sg13_lv_nmos w=0.5u l=1u
-xm8 n7 g s b sg13_lv_nmos w=0.5u l=1u
-.ends bias_stack8
+* 16 levels of 2 leg units: the mirror from the SAR line, and the coarse line diode (d = g)
+.subckt bias_line16x2 d g s
+xm1 d g n1 s sg13_lv_nmos w=1u l=4u m=2
+xm2 n1 g n2 s sg13_lv_nmos w=1u l=4u m=2
+xm3 n2 g n3 s sg13_lv_nmos w=1u l=4u m=2
+xm4 n3 g n4 s sg13_lv_nmos w=1u l=4u m=2
+xm5 n4 g n5 s sg13_lv_nmos w=1u l=4u m=2
+xm6 n5 g n6 s sg13_lv_nmos w=1u l=4u m=2
+xm7 n6 g n7 s sg13_lv_nmos w=1u l=4u m=2
+xm8 n7 g n8 s sg13_lv_nmos w=1u l=4u m=2
+xm9 n8 g n9 s sg13_lv_nmos w=1u l=4u m=2
+xm10 n9 g n10 s sg13_lv_nmos w=1u l=4u m=2
+xm11 n10 g n11 s sg13_lv_nmos w=1u l=4u m=2
+xm12 n11 g n12 s sg13_lv_nmos w=1u l=4u m=2
+xm13 n12 g n13 s sg13_lv_nmos w=1u l=4u m=2
+xm14 n13 g n14 s sg13_lv_nmos w=1u l=4u m=2
+xm15 n14 g n15 s sg13_lv_nmos w=1u l=4u m=2
+xm16 n15 g s s sg13_lv_nmos w=1u l=4u m=2
+.ends bias_line16x2
 
 * seven sink units in series, each 1/16 of a vtc sink
 .subckt bias_sink7 d g s b

@@ -1,0 +1,19 @@
+# Common error of the delay-leg lines
+
+The third cut made vbn_sdt and vbn_crs from the ibias diode (50 units of 0.3/4 um at 40 nA) through xn0 (3 units at 120 nA) and a PMOS diode of 0.3/2 um units at 0.9 nA each, into two stacks of 32 leg units of 0.5/1 um. Every device sat in weak inversion, where gm/I is near 25 /V, and xn0 alone (3.6 um2, 2.1 mV of delvto) moved every leg on the lines by about 5%.
+
+Now ibias itself is the SAR line's current: it flows into the SAR line diode, a stack of the leg unit (1/4 um). A stack of 12 levels of 4 units carries 4/12 of a unit's current at the unit's gate voltage; bias_trim at tt reads 5.94 uA in one unit against 2 uA in the stack, and a separate check of a 12-level stack against one unit gave 1.000, 0.996 and 1.003 of the ratio of counts at tt, ss and ff. The coarse line is mirrored through a 16-level NMOS stack on the SAR line, one PMOS diode and the ctrim mirror into a 16-level coarse diode; the ramp reference through the same PMOS diode into ten units of the former ibias diode.
+
+The kit's mismatch for one instance: delvto 3.9 mV (NMOS) or 2.2 mV (PMOS) over sqrt(mWL), factuo 0.5% or 0.33% over sqrt(mWL), W 4 nm and L 2 nm whatever m. A group with m shares one draw, so in a stack the W error averages over the levels only. Leg current error, at gm/I of 5.2 /V for the leg unit at tt and 7.5 /V for the PMOS:
+
+| Device | Size | delvto | factuo | W | L | Total | On |
+|---|---|---|---|---|---|---|---|
+| xsd, SAR line diode | 12 levels of 4 units, 192 um2, 2 uA | 0.146% | 0.036% | 0.115% | 0.014% | 0.19% | sdt, crs |
+| xn1, mirror | 16 levels of 2 units, 128 um2, 0.75 uA | 0.179% | 0.044% | 0.100% | 0.013% | 0.21% | crs |
+| xp0, PMOS diode | 12/40 um, 480 um2 | 0.075% | 0.015% | 0.033% | | 0.083% | crs |
+| xpc, coarse mirror | 10.46/40 um | 0.077% | 0.015% | 0.038% | | 0.087% | crs |
+| xcd, coarse line diode | 16 levels of 2 units, 128 um2, 0.75 uA | 0.179% | 0.044% | 0.100% | 0.013% | 0.21% | crs |
+| vbn_sdt | | | | | | 0.19% | |
+| vbn_crs | | | | | | 0.37% | |
+
+These are the kit's figures, not a run; the contribution bench measures them. vbn_sdt meets the 0.25% share and vbn_crs does not: 0.37% of a 400 ps coarse step is 1.5 ps. Each further halving of a stack's error needs four times its units, and each coarse-line branch is limited by the power-down current. The W term comes from the leg unit's 1 um width; the legs of the cells, m units on one instance, carry the same 0.4% from W as one unit.
