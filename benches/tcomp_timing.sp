@@ -1,7 +1,7 @@
 Time comparator alone: decision time, low-output excursion, energy and reset
 * edges shaped by the SDT cell's last two inverters; each input also drives a window head,
 * each output two NAND2 and the done NOR2, as in stages 3 and 4 of the SAR core
-* the threshold is bisected on dt (b later than a by dt) first; inputs are then set past it
+* the threshold is searched on dt (b later than a by dt) first; inputs are then set past it
 * the bench's own devices carry no mismatch, so a mismatch sample's threshold is the comparator's offset
 vdd vdd 0 {vdd}
 vddc vddc 0 {vdd}
@@ -57,46 +57,108 @@ let q_low = vector(3)
 let q_en = vector(3)
 let q_lo = -10e-12
 let q_hi = 10e-12
-let q_mid = 0
 let q_thr = 0
-let q_step = 0
 let q_x = 0
 let q_v = 0
 let q_k = 0
 let q_tr = 0
 let q_sa = 0
 let q_sb = 0
-* threshold: da high at 1.15 ns means a won
-while q_k < 14
-  let q_mid = (q_lo + q_hi) / 2
-  alterparam dt = $&q_mid
-  reset
+let q_vs = @vdd[dc]
+let q_t1 = 0
+let q_got = 0
+let q_y = 0
+let q_ylo = 0
+let q_yhi = 0
+let q_last = 0
+let q_tref = 0
+let q_runs = 0
+let q_tb0 = 0
+let q_seen = 0
+* regeneration time constant at tt, for placing probes only
+let q_tau = 35e-12
+* threshold: both window ends first, then false position (Illinois) on q_y, the decision's sign
+* times exp(-t/tau), which a near tie's longer decision makes nearly linear in dt within about
+* 10 ps (doc/notes/step_bench_search.md). Each run stops at the decision; da first means a won.
+* The search stops at a bracket under 20 fs, at the zero of q_y between its ends, or after 16 runs.
+while q_k < 16
+  if q_k = 0
+    let q_x = q_lo
+  end
+  if q_k = 1
+    let q_x = q_hi
+  end
+  if q_k > 1
+    let q_x = q_lo + (q_hi - q_lo) * q_ylo / (q_ylo - q_yhi)
+  end
+  let q_tb0 = 300e-12 + q_x
+  alter @vb[pulse] = [ 0 $&q_vs $&q_tb0 60p 60p 1.32n 4n ]
+  delete all
+  stop when v(da) > 0.6
+  stop when v(db) > 0.6
   tran 2p 1.2n
-  meas tran q_bit find v(da) at=1.15n
-  if q_bit > 0.5
-    let q_hi = q_mid
-  else
-    let q_lo = q_mid
+  let q_runs = q_runs + 1
+  let q_t1 = time[length(time) - 1]
+  let q_got = v(da)[length(time) - 1] gt v(db)[length(time) - 1]
+  if q_t1 > 1.19e-9
+    echo "tcomp_timing: undecided at dt = $&q_x s"
+    let q_void = q_undecided
+  end
+  if q_k = 0
+    let q_tref = q_t1
+  end
+  let q_y = (2 * q_got - 1) * exp((q_tref - q_t1) / q_tau)
+  if q_k = 0
+    if q_got = 1
+      echo "tcomp_timing: threshold at the low edge of its window"
+      let q_void = q_window_edge
+    end
+    let q_ylo = q_y
+  end
+  if q_k = 1
+    if q_got = 0
+      echo "tcomp_timing: threshold at the high edge of its window"
+      let q_void = q_window_edge
+    end
+    let q_yhi = q_y
+  end
+  if q_k > 1
+    if q_got = 1
+      if q_last > 0
+        let q_ylo = q_ylo / 2
+      end
+      let q_hi = q_x
+      let q_yhi = q_y
+      let q_last = 1
+    else
+      if q_last < 0
+        let q_yhi = q_yhi / 2
+      end
+      let q_lo = q_x
+      let q_ylo = q_y
+      let q_last = -1
+    end
   end
   let q_k = q_k + 1
+  if q_k > 2
+    if q_hi - q_lo < 20e-15
+      let q_k = 99
+    end
+  end
 end
-let q_thr = (q_lo + q_hi) / 2
-let q_step = q_hi - q_lo
-if q_thr + 10e-12 < 2 * q_step
-  echo "tcomp_timing: threshold at the low edge of its window"
-  let q_void = q_window_edge
+if q_k < 99
+  echo "tcomp_timing: the threshold search did not close within 16 runs"
+  let q_void = q_search_open
 end
-if 10e-12 - q_thr < 2 * q_step
-  echo "tcomp_timing: threshold at the high edge of its window"
-  let q_void = q_window_edge
-end
+let q_thr = q_lo + (q_hi - q_lo) * q_ylo / (q_ylo - q_yhi)
 * decisions, then the reset: arm falls at 1.53 ns and rises at 1.83 ns, the edges fall at 1.68 ns
 let q_k = 0
 while q_k < 3
   let q_x = q_thr + q_in[q_k]
-  alterparam dt = $&q_x
-  reset
-  tran 0.5p 2.5n
+  let q_tb0 = 300e-12 + q_x
+  alter @vb[pulse] = [ 0 $&q_vs $&q_tb0 60p 60p 1.32n 4n ]
+  delete all
+  tran 1p 2.5n
   meas tran q_tb when v(b)=0.5 rise=1
   meas tran q_td when v(da)=0.5 rise=1
   meas tran q_lm max v(db) from=0 to=1.5n
@@ -133,5 +195,6 @@ echo "energy_10ps_fj = $&energy_10ps_fj"
 echo "energy_150fs_fj = $&energy_150fs_fj"
 echo "reset_ps = $&reset_ps"
 echo "stale_mv = $&stale_mv"
+echo "runs = $&q_runs"
 .endc
 .end
