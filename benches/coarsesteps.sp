@@ -97,6 +97,18 @@ let q_hip = 0
 let q_gap = 0
 let q_probe = 0
 let q_bad = 0
+* thresholds expected from the taps' arrival at the comparators' inputs in the first run
+* (c0: tn0 against tp4, c1: tn0 against tp0, c2: tn4 against tp0), which miss only by the
+* comparator's offset: each search starts with the one cell that holds its estimate and goes
+* straight to its probes, which see both decisions; a probe on the wrong side starts the
+* search over from the middle of the window
+let q_est = vector(3)
+let q_have = 0
+let q_from = 0
+let q_tn0 = 0
+let q_tn4 = 0
+let q_tp0 = 0
+let q_tp4 = 0
 * loop variables live in the first plot: a vector made after a tran is lost at the next one
 while q_k < 3
   let q_ilo = 0
@@ -107,6 +119,18 @@ while q_k < 3
   let q_p = q_m / 2
   let q_i = 0
   let q_probe = 0
+  let q_from = 0
+  if q_have > 0
+    let q_from = 1
+    let q_ilo = floor((q_est[q_k] - q_wlo[q_k]) / q_cell)
+    if q_ilo < 1
+      let q_ilo = 1
+    end
+    if q_ilo > q_m - 2
+      let q_ilo = q_m - 2
+    end
+    let q_ihi = q_ilo + 1
+  end
   * the search, then a probe below and one above
   while q_probe < 3
     if q_ihi - q_ilo < 1.5
@@ -255,22 +279,65 @@ while q_k < 3
           let q_lop = 1
         end
       end
+      if q_k + q_i + q_have = 0
+        meas tran q_tn0 when v(tn0)=0.6 rise=1
+        meas tran q_tn4 when v(tn4)=0.6 rise=1
+        meas tran q_tp0 when v(tp0)=0.6 rise=1
+        meas tran q_tp4 when v(tp4)=0.6 rise=1
+        let q_est[0] = q_x - (q_tp4 - q_tn0)
+        let q_est[1] = q_x - (q_tp0 - q_tn0)
+        let q_est[2] = q_x - (q_tp0 - q_tn4)
+        let q_have = 1
+        let q_from = 1
+        let q_ilo = floor((q_est[0] - q_wlo[0]) / q_cell)
+        if q_ilo < 1
+          let q_ilo = 1
+        end
+        if q_ilo > q_m - 2
+          let q_ilo = q_m - 2
+        end
+        let q_ihi = q_ilo + 1
+      end
       if q_probe = 1
         let q_below[q_k] = q_tl - q_te
         if q_a = 1
-          echo "coarsesteps: the probe below threshold $&q_k is above it"
-          let q_err = q_err + 1
+          if q_from = 1
+            let q_probe = 9
+          else
+            echo "coarsesteps: the probe below threshold $&q_k is above it"
+            let q_err = q_err + 1
+          end
         end
       end
       if q_probe = 2
         let q_above[q_k] = q_tl - q_te
         if q_a = 0
-          echo "coarsesteps: the probe above threshold $&q_k is below it"
-          let q_err = q_err + 1
+          if q_from = 1
+            let q_probe = 9
+          else
+            echo "coarsesteps: the probe above threshold $&q_k is below it"
+            let q_err = q_err + 1
+          end
         end
+      end
+      if q_probe = 9
+        * the estimate's cell missed: the whole search from the middle of the window
+        let q_from = 0
+        let q_probe = 0
+        let q_ilo = 0
+        let q_ihi = q_m
+        let q_lop = 0
+        let q_hip = 0
+        let q_gap = 1
+        let q_p = q_m / 2
+        let q_i = -1
       end
       let q_i = q_i + 1
     end
+  end
+  if q_from = 1
+    let q_lop = 1
+    let q_hip = 1
   end
   let q_lo[q_k] = q_wlo[q_k] + q_ilo * q_cell
   let q_hi[q_k] = q_wlo[q_k] + q_ihi * q_cell
