@@ -3,7 +3,7 @@ Coarse steps: residue jump at each flash threshold, from p and n to e and l
 * l - e is timed 1.5 ps beyond each end of its bracket; a step is the jump less the probes'
 * spacing (the residue follows dt one to one), so D and the mux are included
 vdd vdd 0 {vdd}
-* the converter's own bias block, trims at mid code
+* the converter's own delay-leg lines, trims at mid code (the ramp trims drive nothing)
 vib vddib 0 {vdd}
 iib vddib ibias 2u
 vpd pd_a 0 0
@@ -14,7 +14,7 @@ vt0 trim0 0 {vdd}
 vc2 ctrim2 0 0
 vc1 ctrim1 0 {vdd}
 vc0 ctrim0 0 {vdd}
-xbias ibias pd_a trim3 trim2 trim1 trim0 ctrim2 ctrim1 ctrim0 vbn_ramp vcas vbn vbc vdd 0 bias
+xbias ibias ctrim2 ctrim1 ctrim0 vbn vbc vbp vdd 0 bias_lines
 .param dt=0
 vp pa 0 pulse(0 {vdd} {0.45n+dt/2} 40p 40p 8n 16n)
 vn na 0 pulse(0 {vdd} {0.45n-dt/2} 40p 40p 8n 16n)

@@ -3,7 +3,7 @@ SAR core steps: each step as the shift of the threshold of the comparator that j
 * decisions 1 (all ones) at 200, 300, 350 and 375 ps, and decisions 0 at 200, 100, 50 and
 * 25 ps, which run the l-side legs of stages 2 and 3 and pair b of stage 4
 vdd vdd 0 {vdd}
-* the converter's own bias block, trims at mid code
+* the converter's own delay-leg lines, trims at mid code (the ramp trims drive nothing)
 vib vddib 0 {vdd}
 iib vddib ibias 2u
 vpd pd_a 0 0
@@ -14,7 +14,7 @@ vt0 trim0 0 {vdd}
 vc2 ctrim2 0 0
 vc1 ctrim1 0 {vdd}
 vc0 ctrim0 0 {vdd}
-xbias ibias pd_a trim3 trim2 trim1 trim0 ctrim2 ctrim1 ctrim0 vbn_ramp vcas vbn vbc vdd 0 bias
+xbias ibias ctrim2 ctrim1 ctrim0 vbn vbc vbp vdd 0 bias_lines
 .param r=200p
 ve ea 0 pulse(0 {vdd} 100p 50p 50p 8n 16n)
 vl la 0 pulse(0 {vdd} {100p+r} 50p 50p 8n 16n)
