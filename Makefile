@@ -1,11 +1,11 @@
-# Jontra: make build, then the targets below; every run goes through signoff
+# Jontra: make build, then the targets below; every run but contrib goes through signoff
 SIGNOFF ?= signoff
 CONFIG  := signoff/jontra.toml
 PYTHON  ?= python3
 
 include syn/Makefile
 
-.PHONY: build typ corners mc wake test core model clean
+.PHONY: build typ corners mc wake test core model clean contrib
 
 build: ctrl
 
@@ -19,6 +19,10 @@ mc: build
 	$(SIGNOFF) sim $(CONFIG) sarsteps --corner tt --samples 20
 	$(SIGNOFF) sim $(CONFIG) coarsesteps --corner tt --samples 20
 	$(SIGNOFF) sim $(CONFIG) tcomp_timing --corner tt --samples 20
+
+# each device's share of the step sigmas, tt, nominal; outside CI
+contrib:
+	$(PYTHON) benches/contrib.py --detail
 
 wake: build
 	$(SIGNOFF) sim $(CONFIG) wake
