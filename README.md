@@ -28,7 +28,7 @@ Every figure comes from the schematic (no block is drawn yet), nominal unless a 
 | SNDR at every corner | at least 31 dB | 34.56 dB at tt, 33.43 dB at ff (trim 9, ctrim 6; HD3 -45.8 dBc, SFDR 42.9 dB); at ss the trim search finds trim 12 and ctrim 2, but done comes after the next edge (5.23 ns after its own in the first conversion of each segment), so conv stops at the first forced reset | conv |
 | Power at typical | at most 1 mW | 1.33 mW (1.14 analog with ibias, 0.19 logic); by block in doc/notes/power_breakdown.md | conv, tt |
 | Wake-up | at most 50 ns | 17.4 ns at tt and at ff (settled code 47; 14.7 ns for a release 0.3 ns after an edge, 17.4 ns at 2.6 ns); at ss the reference run loses its done, as conv does | wake |
-| Power-down current at ff | at most 10 uA | 7.65 uA | pdcur, ff |
+| Power-down current at ff | at most 10 uA | 8.59 uA (delay-leg lines from leg-unit stacks; 7.65 uA before) | pdcur, ff |
 | SDT step mismatch, extracted | sigma at most 3 ps | core not drawn; on the schematic 12.5, 7.4, 5.5, 5.0 ps (200, 100, 50, 25 ps steps), 8.5, 7.3, 5.6 ps on the second path | sarsteps, tt, 20 samples |
 | Coarse step mismatch | sigma at most 3 ps | 42.6, 28.5, 23.6 ps | coarsesteps, tt, 20 samples |
 | DNL, INL from the model | 0.5, 0.75 LSB | model not built | model |
@@ -48,7 +48,7 @@ Every figure comes from the schematic (no block is drawn yet), nominal unless a 
 | DC check, +0.3 V and -0.3 V | 55 and 9 at tt, 54 and 10 at ff (ideal 56 and 8) | conv |
 | Power at ff | 1.77 mW (1.51 analog with ibias, 0.26 logic) | conv, ff |
 | Missed done (review case S2) | one rst_force pulse, no valid code until it ends, a valid code equal to the one before (46) four periods after the lost conversion; the sampler tracks 4.57 ns after the forced reset | missed_done, tt |
-| Bias block in power-down, with ibias | 3.6 to 3.9 uA; no line moves at release | bias_trim, tt, ss, ff, last cut |
+| Bias block in power-down, with ibias | 5.2 to 5.4 uA; no line moves at release | bias_trim, tt, ss, ff |
 
 The converter fits its conversions within the period at tt and ff, but its done comes later than the timing budget, by about 0.8 ns at tt and 0.4 ns at ff. The sinks start 0.43 ns after the clock edge where the plan has 0.1 ns, the detector and edge latch take about 0.36 ns, and the SAR core 1.5 ns where the plan has 1.2 ns (doc/notes/tdc_latency.md). At ss done comes 5.23 ns after its edge, so every conversion there is lost; the SAR core alone needs 2.26 ns. Wider SDT legs shortened the SAR core by up to 200 ps at tt but lost its binary weights at ff (sar_cell_current.md); in the coarse taps alone they brought each tap from 190 to 140 ps at tt and kept the coarse steps, on the branch coarse-fast, which conv has not yet run. Power (doc/notes/power_breakdown.md), the step mismatch and CI's running time are the other open items; doc/design_review.rst has the run behind each finding of both reviews.
 
@@ -70,6 +70,7 @@ make test           # the tests alone, after make build
 | `make corners` | conv at every corner |
 | `make mc` | sarsteps, coarsesteps and tcomp_timing with 20 fixed-seed mismatch samples at tt |
 | `make wake` | power-down release with a DC input at two clock phases |
+| `make contrib` | each device's share of the 200 ps SAR step and the first coarse step, tt, nominal (outside CI) |
 | `signoff sim signoff/jontra.toml missed_done --corner tt` | one conversion whose done never comes: forced reset and recovery |
 | `make test` | the measurement code's tests and the logic bench in Icarus |
 | `make core`, `make model` | not built yet (see `signoff/pending`) |

@@ -17,3 +17,17 @@ The kit's mismatch for one instance: delvto 3.9 mV (NMOS) or 2.2 mV (PMOS) over 
 | vbn_crs | | | | | | 0.37% | |
 
 These are the kit's figures, not a run; the contribution bench measures them. vbn_sdt meets the 0.25% share and vbn_crs does not: 0.37% of a 400 ps coarse step is 1.5 ps. Each further halving of a stack's error needs four times its units, and each coarse-line branch is limited by the power-down current. The W term comes from the leg unit's 1 um width; the legs of the cells, m units on one instance, carry the same 0.4% from W as one unit.
+
+## Runs of the new chain
+
+bias_trim (hand runs of the deck with the corner's models; one unit of 1/4 um read at 0.45 V on each line, 399 more as load, ctrim 3):
+
+| Corner | vbn_sdt (V) | vbn_crs (V) | Unit on sdt (uA) | Unit on crs (uA) | ctrim 7, 3, 0 over sdt | Bias block in power-down with ibias (uA) |
+|---|---|---|---|---|---|---|
+| tt | 0.596 | 0.602 | 5.94 | 6.13 | 0.867, 1.032, 1.154 | 5.32 (third cut 3.75) |
+| ss | 0.625 | 0.631 | 5.95 | 6.15 | 0.870, 1.033, 1.153 | 5.19 (3.60) |
+| ff | 0.578 | 0.575 | 5.81 | 5.74 | 0.833, 0.989, 1.105 | 5.40 (3.93) |
+
+No line leaves 1% of its current after release at any corner. The ideal ratios are 0.875, 1.042 and 1.167; without the 399 load units the eight codes fall within 0.04% of them at tt, 1% at ss and 0.3% at ff. The ramp keeps its values: sink current 58.16, 61.75 and 53.68 uA against 58.17, 61.93 and 54.78 uA before, vbn_ramp and vcas within 3 mV at tt and ss and 6 mV at ff. pdcur at ff (signoff sim, schematic) reads 8.59 uA against 7.65 uA before and 10 uA allowed.
+
+The loads' gate current is what moves the ratio at ff. 400 leg units (1600 um2) draw 7 nA at tt and 41 nA at ff and 100 C with their drains at 0.45 V, 17 and 115 nA with their drains at 0 V. On the 0.75 uA coarse diode that is 1% at tt and 5% at ff of the line's current, and ctrim takes it out, since it is the same for every cell on the line; but the legs of the finished TDC hold about 5000 um2 of gate, three times the bench's load, so at ff the coarse line loses about 15% of its current and the SAR line about 6%, and part of that changes with the legs' drain voltages during a conversion. A larger coarse-line current, or leg gates of less area, would have to follow if the coarse steps at ff need it.
