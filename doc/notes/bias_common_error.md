@@ -30,4 +30,4 @@ bias_trim (hand runs of the deck with the corner's models; one unit of 1/4 um re
 
 No line leaves 1% of its current after release at any corner. The ideal ratios are 0.875, 1.042 and 1.167; without the 399 load units the eight codes fall within 0.04% of them at tt, 1% at ss and 0.3% at ff. The ramp keeps its values: sink current 58.16, 61.75 and 53.68 uA against 58.17, 61.93 and 54.78 uA before, vbn_ramp and vcas within 3 mV at tt and ss and 6 mV at ff. pdcur at ff (signoff sim, schematic) reads 8.59 uA against 7.65 uA before and 10 uA allowed.
 
-The loads' gate current is what moves the ratio at ff. 400 leg units (1600 um2) draw 7 nA at tt and 41 nA at ff and 100 C with their drains at 0.45 V, 17 and 115 nA with their drains at 0 V. On the 0.75 uA coarse diode that is 1% at tt and 5% at ff of the line's current, and ctrim takes it out, since it is the same for every cell on the line; but the legs of the finished TDC hold about 5000 um2 of gate, three times the bench's load, so at ff the coarse line loses about 15% of its current and the SAR line about 6%, and part of that changes with the legs' drain voltages during a conversion. A larger coarse-line current, or leg gates of less area, would have to follow if the coarse steps at ff need it.
+The loads' gate current is what moves the ratio at ff. 400 leg units (1600 um2) draw 7 nA at tt and 41 nA at ff and 100 C with their drains at 0.45 V, 17 and 115 nA with their drains at 0 V. On the 0.75 uA coarse diode that is 1% at tt and 5% at ff of the line's current, and ctrim takes it out, since it is the same for every cell on the line; but the legs of the finished TDC hold about 5000 um2 of gate on the two lines, three times the bench's load on each, so at ff a line could lose 5 to 15% of its current, and part of that changes with the legs' drain voltages during a conversion. A larger coarse-line current, or leg gates of less area, would have to follow if the coarse steps at ff need it.
