@@ -43,18 +43,18 @@ xcv vcas vss cap_cmim w=18u l=18u                         $ 0.5 pF
 .ends bias
 
 .subckt bias_lines ibias ctrim2 ctrim1 ctrim0 vbn_sdt vbn_crs vbp_d vdd vss
-* Delay-leg lines. Each line diode is a stack of the cells' leg unit (1/4 um, about 6 uA at
-* 0.60 V at tt), levels in series and parallel units in each level, so a leg carries the
-* diode current times levels over units at every corner. ibias itself is the SAR line's
-* current; the coarse line and the ramp reference come from it through one NMOS stack on
-* the SAR line and one PMOS diode. Common error of a leg's current by the kit's figures
-* (delvto, factuo, W and L of each instance), device by device in doc/notes/bias_common_error.md:
-* vbn_sdt 0.19%, vbn_crs 0.37%. Added supply current 1.5 uA; every node is always on.
+* Delay-leg lines. Each line diode is a stack of the cells' leg unit (1/1 um, the third cut's
+* legs), levels in series and parallel units in each level, so a leg carries the diode current
+* times levels over units at every corner; the line stands where the third cut's stacks held it
+* (0.459 V at tt). ibias itself is the SAR line's current; the coarse line and the ramp
+* reference come from it through one NMOS stack on the SAR line and one PMOS diode. Common
+* error of a leg's current by the kit's figures (doc/notes/bias_common_error.md): vbn_sdt
+* 0.25%, vbn_crs 0.6%. Added supply current 1.5 uA; every node is always on.
 xpi vbn_sdt vdd ibias vss sg13_lv_nmos w=2u l=0.13u         $ always on, with xpip: the pin 20 mV above the line at ss
 xpip ibias vss vbn_sdt vdd sg13_lv_pmos w=2u l=0.13u
-xsd vbn_sdt vss bias_line12x4                               $ 2 uA; 0.19%
+xsd vbn_sdt vss bias_line26x8                               $ 2 uA
 xcs vbn_sdt vss cap_cmim w=36.5u l=36.5u                    $ 2 pF: the legs' drains kick the line at every edge
-xn1 vbp_d vbn_sdt vss bias_line16x2                         $ 0.75 uA; 0.21%
+xn1 vbp_d vbn_sdt vss bias_line26x3                         $ 0.75 uA
 xp0 vbp_d vbp_d vdd vdd sg13_lv_pmos w=12u l=40u            $ gm/I 7.5, 480 um2: 0.08%; leaves xn1 0.4 V at ss
 * coarse: 21 slices of 24 and 1, 2 and 4 more on low ctrim bits, 1.167 (code 0) to 0.875
 * (code 7) of the SAR legs' current, 1/24 a code (doc/notes/ctrim_range.md). The slices
@@ -66,45 +66,69 @@ xpt2 dt2 vbp_d vdd vdd sg13_lv_pmos w=1.88u l=40u
 xst0 vbn_crs ctrim0 dt0 vdd sg13_lv_pmos w=0.3u l=1u        $ long, for leakage at ff
 xst1 vbn_crs ctrim1 dt1 vdd sg13_lv_pmos w=0.3u l=1u
 xst2 vbn_crs ctrim2 dt2 vdd sg13_lv_pmos w=0.3u l=1u
-xcd vbn_crs vbn_crs vss bias_line16x2                       $ 0.75 uA at 1.0; 0.21%
+xcd vbn_crs vbn_crs vss bias_line26x3                       $ 0.75 uA at 1.0
 xccr vbn_crs vss cap_cmim w=36.5u l=36.5u                   $ 2 pF
 .ends bias_lines
 
-* 12 levels of 4 leg units: the SAR line diode
-.subckt bias_line12x4 d s
-xm1 d d n1 s sg13_lv_nmos w=1u l=4u m=4
-xm2 n1 d n2 s sg13_lv_nmos w=1u l=4u m=4
-xm3 n2 d n3 s sg13_lv_nmos w=1u l=4u m=4
-xm4 n3 d n4 s sg13_lv_nmos w=1u l=4u m=4
-xm5 n4 d n5 s sg13_lv_nmos w=1u l=4u m=4
-xm6 n5 d n6 s sg13_lv_nmos w=1u l=4u m=4
-xm7 n6 d n7 s sg13_lv_nmos w=1u l=4u m=4
-xm8 n7 d n8 s sg13_lv_nmos w=1u l=4u m=4
-xm9 n8 d n9 s sg13_lv_nmos w=1u l=4u m=4
-xm10 n9 d n10 s sg13_lv_nmos w=1u l=4u m=4
-xm11 n10 d n11 s sg13_lv_nmos w=1u l=4u m=4
-xm12 n11 d s s sg13_lv_nmos w=1u l=4u m=4
-.ends bias_line12x4
+* 26 levels of 8 leg units: the SAR line diode
+.subckt bias_line26x8 d s
+xm1 d d n1 s sg13_lv_nmos w=1u l=1u m=8
+xm2 n1 d n2 s sg13_lv_nmos w=1u l=1u m=8
+xm3 n2 d n3 s sg13_lv_nmos w=1u l=1u m=8
+xm4 n3 d n4 s sg13_lv_nmos w=1u l=1u m=8
+xm5 n4 d n5 s sg13_lv_nmos w=1u l=1u m=8
+xm6 n5 d n6 s sg13_lv_nmos w=1u l=1u m=8
+xm7 n6 d n7 s sg13_lv_nmos w=1u l=1u m=8
+xm8 n7 d n8 s sg13_lv_nmos w=1u l=1u m=8
+xm9 n8 d n9 s sg13_lv_nmos w=1u l=1u m=8
+xm10 n9 d n10 s sg13_lv_nmos w=1u l=1u m=8
+xm11 n10 d n11 s sg13_lv_nmos w=1u l=1u m=8
+xm12 n11 d n12 s sg13_lv_nmos w=1u l=1u m=8
+xm13 n12 d n13 s sg13_lv_nmos w=1u l=1u m=8
+xm14 n13 d n14 s sg13_lv_nmos w=1u l=1u m=8
+xm15 n14 d n15 s sg13_lv_nmos w=1u l=1u m=8
+xm16 n15 d n16 s sg13_lv_nmos w=1u l=1u m=8
+xm17 n16 d n17 s sg13_lv_nmos w=1u l=1u m=8
+xm18 n17 d n18 s sg13_lv_nmos w=1u l=1u m=8
+xm19 n18 d n19 s sg13_lv_nmos w=1u l=1u m=8
+xm20 n19 d n20 s sg13_lv_nmos w=1u l=1u m=8
+xm21 n20 d n21 s sg13_lv_nmos w=1u l=1u m=8
+xm22 n21 d n22 s sg13_lv_nmos w=1u l=1u m=8
+xm23 n22 d n23 s sg13_lv_nmos w=1u l=1u m=8
+xm24 n23 d n24 s sg13_lv_nmos w=1u l=1u m=8
+xm25 n24 d n25 s sg13_lv_nmos w=1u l=1u m=8
+xm26 n25 d s s sg13_lv_nmos w=1u l=1u m=8
+.ends bias_line26x8
 
-* 16 levels of 2 leg units: the mirror from the SAR line, and the coarse line diode (d = g)
-.subckt bias_line16x2 d g s
-xm1 d g n1 s sg13_lv_nmos w=1u l=4u m=2
-xm2 n1 g n2 s sg13_lv_nmos w=1u l=4u m=2
-xm3 n2 g n3 s sg13_lv_nmos w=1u l=4u m=2
-xm4 n3 g n4 s sg13_lv_nmos w=1u l=4u m=2
-xm5 n4 g n5 s sg13_lv_nmos w=1u l=4u m=2
-xm6 n5 g n6 s sg13_lv_nmos w=1u l=4u m=2
-xm7 n6 g n7 s sg13_lv_nmos w=1u l=4u m=2
-xm8 n7 g n8 s sg13_lv_nmos w=1u l=4u m=2
-xm9 n8 g n9 s sg13_lv_nmos w=1u l=4u m=2
-xm10 n9 g n10 s sg13_lv_nmos w=1u l=4u m=2
-xm11 n10 g n11 s sg13_lv_nmos w=1u l=4u m=2
-xm12 n11 g n12 s sg13_lv_nmos w=1u l=4u m=2
-xm13 n12 g n13 s sg13_lv_nmos w=1u l=4u m=2
-xm14 n13 g n14 s sg13_lv_nmos w=1u l=4u m=2
-xm15 n14 g n15 s sg13_lv_nmos w=1u l=4u m=2
-xm16 n15 g s s sg13_lv_nmos w=1u l=4u m=2
-.ends bias_line16x2
+* 26 levels of 3 leg units: the mirror from the SAR line, and the coarse line diode (d = g)
+.subckt bias_line26x3 d g s
+xm1 d g n1 s sg13_lv_nmos w=1u l=1u m=3
+xm2 n1 g n2 s sg13_lv_nmos w=1u l=1u m=3
+xm3 n2 g n3 s sg13_lv_nmos w=1u l=1u m=3
+xm4 n3 g n4 s sg13_lv_nmos w=1u l=1u m=3
+xm5 n4 g n5 s sg13_lv_nmos w=1u l=1u m=3
+xm6 n5 g n6 s sg13_lv_nmos w=1u l=1u m=3
+xm7 n6 g n7 s sg13_lv_nmos w=1u l=1u m=3
+xm8 n7 g n8 s sg13_lv_nmos w=1u l=1u m=3
+xm9 n8 g n9 s sg13_lv_nmos w=1u l=1u m=3
+xm10 n9 g n10 s sg13_lv_nmos w=1u l=1u m=3
+xm11 n10 g n11 s sg13_lv_nmos w=1u l=1u m=3
+xm12 n11 g n12 s sg13_lv_nmos w=1u l=1u m=3
+xm13 n12 g n13 s sg13_lv_nmos w=1u l=1u m=3
+xm14 n13 g n14 s sg13_lv_nmos w=1u l=1u m=3
+xm15 n14 g n15 s sg13_lv_nmos w=1u l=1u m=3
+xm16 n15 g n16 s sg13_lv_nmos w=1u l=1u m=3
+xm17 n16 g n17 s sg13_lv_nmos w=1u l=1u m=3
+xm18 n17 g n18 s sg13_lv_nmos w=1u l=1u m=3
+xm19 n18 g n19 s sg13_lv_nmos w=1u l=1u m=3
+xm20 n19 g n20 s sg13_lv_nmos w=1u l=1u m=3
+xm21 n20 g n21 s sg13_lv_nmos w=1u l=1u m=3
+xm22 n21 g n22 s sg13_lv_nmos w=1u l=1u m=3
+xm23 n22 g n23 s sg13_lv_nmos w=1u l=1u m=3
+xm24 n23 g n24 s sg13_lv_nmos w=1u l=1u m=3
+xm25 n24 g n25 s sg13_lv_nmos w=1u l=1u m=3
+xm26 n25 g s s sg13_lv_nmos w=1u l=1u m=3
+.ends bias_line26x3
 
 * seven sink units in series, each 1/16 of a vtc sink
 .subckt bias_sink7 d g s b
