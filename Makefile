@@ -5,7 +5,7 @@ PYTHON  ?= python3
 
 include syn/Makefile
 
-.PHONY: build typ corners mc wake test core model clean
+.PHONY: build typ corners mc wake logic flow test core model clean
 
 build: ctrl
 
@@ -22,6 +22,12 @@ mc: build
 
 wake: build
 	$(SIGNOFF) sim $(CONFIG) wake
+
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic
+
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow
 
 test: build
 	$(PYTHON) -m pytest -q

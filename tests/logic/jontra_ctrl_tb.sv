@@ -3,13 +3,18 @@
 module jontra_ctrl_tb;
 
   localparam real PERIOD  = 5.0;
-  localparam real CAPTURE = 4.0;
   localparam real SETUP   = 0.25;
+
+  // capclk rises only while clk is low, and at least 0.35 ns before the next edge
+  // (the capture_margin row); each conversion takes one of 21 times in between
+  function automatic real capture_time(input int index);
+    return 2.65 + 0.1 * ((index * 8) % 21);
+  endfunction
 
   logic       clk_pin = 1'b0;
   logic       rst_n;
   logic       pd;
-  logic       capclk  = 1'b0;
+  logic       capclk  = 1'bx;
   logic [2:0] therm   = 'x;
   logic [3:0] sar     = 'x;
   logic       clk;
@@ -35,7 +40,7 @@ module jontra_ctrl_tb;
 
   // Analog sequencer
   // Latch-based clock gate, open while clk is low. A passed edge starts a
-  // conversion whose capclk rises CAPTURE later, unless a missing done is
+  // conversion whose capclk rises at its capture time, unless a missing done is
   // planted or the safe state (pd_a or rst_force) aborts it first.
   logic gate_enable;
   always_latch if (!clk) gate_enable = ~(pd_a | rst_force);
@@ -58,8 +63,8 @@ module jontra_ctrl_tb;
     return 1'b0;
   endfunction
 
-  task automatic convert(input int value, input logic missing);
-    #(CAPTURE - SETUP);
+  task automatic convert(input int index, input int value, input logic missing);
+    #(capture_time(index) - SETUP);
     if (missing || pd_a || rst_force || pd || !rst_n) return;
     therm  = 3'((1 << (value >> 4)) - 1);
     sar    = 4'(value);
@@ -88,7 +93,7 @@ module jontra_ctrl_tb;
     done_prev    = 1'b0;
     if (gate_enable) begin
       value_now = conversions % 64;
-      fork convert(value_now, planted_missing(conversions)); join_none
+      fork convert(conversions, value_now, planted_missing(conversions)); join_none
       conversions++;
       // An edge that raises rst_force aborts its own conversion.
       started_prev = ~expected_rst_force;
@@ -148,11 +153,12 @@ module jontra_ctrl_tb;
   end
 
   initial begin
-    // Reset with the clock running and unknown analog outputs
+    // Reset with the clock running and unknown analog outputs and capture clock
     rst_n = 1'b0;
     pd    = 1'b0;
     #1 check("reset");
     wait_edges(3);
+    capclk = 1'b0;
     #1.3 rst_n = 1'b1;
 
     // Wake-up and a rising ramp over every code
