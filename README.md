@@ -49,12 +49,14 @@ Every figure comes from the schematic (no block is drawn yet), nominal unless a 
 | Power at ff | 1.77 mW (1.51 analog with ibias, 0.26 logic) | conv, ff |
 | Missed done (review case S2) | one rst_force pulse, no valid code until it ends, a valid code equal to the one before (46) four periods after the lost conversion; the sampler tracks 4.57 ns after the forced reset | missed_done, tt |
 | Bias block in power-down, with ibias | 3.6 to 3.9 uA; no line moves at release | bias_trim, tt, ss, ff, last cut |
+| Control logic, self-checking bench | 0 failures and 0 unknown outputs on the RTL and on its netlist of the kit's cells (115 codes checked each, six forced resets); the planted encoder fault gives 72 failures | logic |
+| Control logic, stock OpenROAD flow | setup slack -0.927 ns at slow and -0.213 ns at fast, all of it from capclk to clk flip-flops in the 0.35 ns of the capture margin (doc/notes/ctrl_capture_transfer.md); hold slack 0.242 and 0.073 ns; 0 routing violations; 56 s on 2 cores | flow |
 
 The converter fits its conversions within the period at tt and ff, but its done comes later than the timing budget, by about 0.8 ns at tt and 0.4 ns at ff. The sinks start 0.43 ns after the clock edge where the plan has 0.1 ns, the detector and edge latch take about 0.36 ns, and the SAR core 1.5 ns where the plan has 1.2 ns (doc/notes/tdc_latency.md). At ss done comes 5.23 ns after its edge, so every conversion there is lost; the SAR core alone needs 2.26 ns. Wider SDT legs shortened the SAR core by up to 200 ps at tt but lost its binary weights at ff (sar_cell_current.md); in the coarse taps alone they brought each tap from 190 to 140 ps at tt and kept the coarse steps, on the branch coarse-fast, which conv has not yet run. Power (doc/notes/power_breakdown.md), the step mismatch and CI's running time are the other open items; doc/design_review.rst has the run behind each finding of both reviews.
 
 ## Setting up and running
 
-The project needs the `signoff` command, which judges every figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. The last whole CI run, of commit 4941ecd in a fresh clone, took 82 minutes on 8 cores and ended `SIGNOFF FAIL`: every failing row of the specification stood in `signoff/pending`, but the planted fault's patch no longer applied to the SAR core, whose stage-2 legs had been set again for the new comparator. The patch now follows them. On a fresh clone of the mended commit, `signoff run signoff/jontra.toml --only faults` applied it and read sar_step100_nominal at 4.66 ps against 90 to 110 ps, so the fault is caught (the same row read 103.05 ps without it in the CI run above); the check's clean comparison, a whole run of the specification, was stopped unfinished, so the check itself gave no verdict. ngspice 45 with the Icarus co-simulation library, Icarus Verilog, Yosys with read_slang and the IHP SG13G2 kit under `$PDK_ROOT` must be installed.
+The project needs the `signoff` command, which judges every figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. The last whole CI run, of commit 4941ecd in a fresh clone, took 82 minutes on 8 cores and ended `SIGNOFF FAIL`: every failing row of the specification stood in `signoff/pending`, but the planted fault's patch no longer applied to the SAR core, whose stage-2 legs had been set again for the new comparator. The patch now follows them. On a fresh clone of the mended commit, `signoff run signoff/jontra.toml --only faults` applied it and read sar_step100_nominal at 4.66 ps against 90 to 110 ps, so the fault is caught (the same row read 103.05 ps without it in the CI run above); the check's clean comparison, a whole run of the specification, was stopped unfinished, so the check itself gave no verdict. ngspice 45 with the Icarus co-simulation library, Icarus Verilog, Yosys with read_slang, OpenROAD and KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` and the IHP SG13G2 kit under `$PDK_ROOT` must be installed.
 
 On a fresh clone, the main job and the tests are:
 
@@ -72,6 +74,8 @@ make test           # the tests alone, after make build
 | `make wake` | power-down release with a DC input at two clock phases |
 | `signoff sim signoff/jontra.toml missed_done --corner tt` | one conversion whose done never comes: forced reset and recovery |
 | `make test` | the measurement code's tests and the logic bench in Icarus |
+| `make logic` | the logic bench, on the RTL and on the synthesised netlist |
+| `make flow` | the stock OpenROAD flow on jontra_ctrl in build/flow, slow and fast corners |
 | `make core`, `make model` | not built yet (see `signoff/pending`) |
 
 The benches run from the project's root and need Python with numpy and scipy (the venv that `.ci/run` makes). `signoff sim signoff/jontra.toml BENCH --corner tt` runs any one bench.
