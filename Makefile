@@ -5,7 +5,7 @@ PYTHON  ?= python3
 
 include syn/Makefile
 
-.PHONY: build typ corners mc wake test core model clean contrib
+.PHONY: build typ corners mc wake logic flow test core model clean contrib
 
 build: ctrl
 
@@ -26,6 +26,12 @@ contrib:
 
 wake: build
 	$(SIGNOFF) sim $(CONFIG) wake
+
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic
+
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow
 
 test: build
 	$(PYTHON) -m pytest -q
