@@ -40,12 +40,12 @@ has not been made says so. Figures come from the schematic unless they say other
      - serious
      - pd_a after a clock edge cut the sinks before the later edge, the hold latch never cleared and Cs floated near the input.
      - pd_a and rst_force force one safe state: switches open, ramp nodes clamped, edge latches and TDC in reset, clock gate closed. The hold latch is set only by the reset pulse of an enabled edge, so it cannot be left set by the safe state.
-     - wake: 32.4 ns at tt and 17.4 ns at ff, worst of releases 0.3 and 2.6 ns after an edge, settling on code 47 for 0.19 V (ideal 47). pdcur's three entry points: see R4. wake at ss gave no valid code after release (the TDC is too slow there). The logic bench's missing-done cases pass (tests/logic, 6 forced resets).
+     - wake in the CI run of commit 4941ecd: 17.4 ns at tt and at ff, worst of releases 0.3 and 2.6 ns after an edge, settling on code 47 for 0.19 V (ideal 47). pdcur's three entry points: see R4. At ss the reference run loses its done, as conv does. The logic bench's missing-done cases pass (logic, 6 forced resets).
    * - R6
      - serious
      - With dt = tN - tP an input of +0.31 V gave code 7 instead of 56.
      - dt = tP - tN, taps n, n+400 against p, p+400, p+800, code = 16 bin + fine.
-     - conv's DC check of +0.3 V and -0.3 V is in the bench; it was not reached in a complete run yet (see the TDC latency note).
+     - conv's DC check in the CI run of commit 4941ecd: codes 55 and 9 at tt and 54 and 10 at ff for +0.3 V and -0.3 V (ideal 56 and 8). At ss conv stops at its first forced reset.
    * - R7
      - serious
      - A 25 ps time-constant budget for the sampler at ss needs about 500 um of PMOS and 200 fF on the ramp node.
@@ -70,7 +70,7 @@ has not been made says so. Figures come from the schematic unless they say other
      - serious
      - conv's power from a run with RTL logic leaves out the logic's 0.1 mW.
      - conv runs the synthesised jontra_ctrl on the kit's cells with the record's own clock and code activity and adds its dvdd power.
-     - conv prints power_analog_mw and power_logic_mw apart; not reached in a complete run yet.
+     - conv prints power_analog_mw and power_logic_mw apart, and now each block's power from its own zero-volt supply source. CI run of commit 4941ecd at tt: 1.33 mW, 1.14 analog with ibias and 0.19 logic.
    * - R12
      - minor
      - Nothing checked that a 10 ps time step resolves 1 ps.
@@ -159,3 +159,61 @@ named with ``signoff sim`` at the corner given.
      - The coarse taps were twice their length at the first conversion and shrank over the record.
      - The delay-leg lines are fed from stacks of their own units that stay on in power-down, and the bench holds the bias block's slow nodes for the first 2 ns, because uic starts the transistor charges at zero and pulled the lines 50 mV low (conv_line_start.md).
      - conv at tt prints the tap delays of the first and last conversion of the record: see the README.
+
+Review of the third cut and of the plan's third revision
+--------------------------------------------------------
+
+A reading of the third cut's netlists, benches and CI logs found T1 to T7, and a review of
+the plan's third revision (its Matching and Budgets sections) found V1 to V5. T3 to T6, the
+front end's timing, power, ss and CI's time, belong to the converter's next step and are not
+listed here yet. Figures are from the schematic, tt, unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 24 34
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Run and result now
+   * - T1
+     - fatal
+     - With 20 samples the SAR steps measured 12.5, 7.4, 5.5 and 5.0 ps, the coarse steps 42.6, 28.5 and 23.6 ps and the comparator 1.21 ps, against 3 ps; the cells were sized for speed.
+     - Sizes from the Matching section on paper, checked by a contribution bench (make contrib). The paper sizes do not work as cells: the legs' channels give the middle node more charge than they conduct in a fall, which the plan's tables leave out (tdc_sizing.md). The bias chain, the largest share, is rebuilt; the cells and the comparator stay.
+     - make contrib on the third cut: 13.1 ps for the 200 ps step against 12.5 ps measured, 9.8 ps of it from the bias chain (step_contributions.md). Three recorded attempts at matched cells (tdc_sizing.md); the best coarse line gave 12.0, 10.0 and 13.1 ps at 0.91 mW. Mismatch runs of this cut: see the README.
+   * - T2
+     - serious
+     - At ss the coarse steps spread by 10% because p+800 is one cell of 800 ps skew.
+     - Every coarse step the skew of one 400 ps cell, p+800 from p+400 through a second cell.
+     - Built on the branch tdc-coarse only (attempt 3 of tdc_sizing.md): its steps agree within 0.15, 0.32 and 0.03% at tt, ss and ff (coarsesteps, line held at 6 uA a unit), but at three times the coarse line's power, so it is not in this cut. Open.
+   * - T7
+     - minor
+     - The design review carried stale figures, and signoff/pending held rows ending in /schematic that name no item of the report.
+     - Each entry names its latest run; the /schematic rows are gone.
+     - This file and signoff/pending of this cut.
+   * - V1
+     - fatal
+     - With the Matching table's sizes the cells and comparators need at least 0.70 mW against the TDC's 0.50 mW.
+     - The TDC is budgeted from its instance count at 2.68 pJ a conversion.
+     - The instance count closes on paper only without the legs' shared charge; with it, the measured coarse cells alone take 3.9 pJ (tdc_sizing.md). conv now prints each block's power from its own supply source (power_tdc_mw).
+   * - V2
+     - fatal
+     - Four cells of about 240 ps of fixed gate delay lie on the SAR path, so the core takes about 2.1 ns at ss against 1.6 ns.
+     - The SDT cell's fixed gate delay is budgeted at 75 ps at tt and 120 ps at ss.
+     - sdt_cell_timing on the third cut's stage-1 cell (branch tdc-sar): 86.2 ps at tt and 162.8 ps at ss; the matched cell of attempt 2 spends 350 to 390 ps after its trip. Open.
+   * - V3
+     - serious
+     - Coarse step 2 held three 400 ps cells.
+     - Bin 2's pair from the n+400 and p+400 taps, no residue cell.
+     - Built on the branch tdc-coarse with T2; not in this cut.
+   * - V4
+     - serious
+     - The chain that makes the delay-leg line ran in weak inversion and gave about 5% of common error.
+     - Line diodes and mirrors as stacks of the leg unit in strong inversion, ibias itself the SAR line's current.
+     - make contrib put 9.8 of the 200 ps step's 13.1 ps in the old chain. The new chain on the third cut's 1/1 um unit: see bias_common_error.md and the README for its contribution and mismatch runs.
+   * - V5
+     - serious
+     - At 10 s a simulated ns CI needs at least 324 CPU-minutes.
+     - conv at about 4 s a simulated ns; the step benches at 1.2, 0.8 and 0.2 CPU-minutes a sample.
+     - tcomp_timing now 0.14 CPU-minutes a sample, coarsesteps about 0.9, sarsteps 2 to 3 (step_bench_cpu.md). conv is unchanged. Open.
