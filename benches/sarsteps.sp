@@ -178,7 +178,7 @@ let q_span = 4
 * c3b, c4bb); the first path of each kind seen counts. The runs of the first threshold wait for
 * done for this, and a later search starts at the cell of its estimate.
 let q_est = vector(7)
-let q_hav = vector(7)
+let q_hav = 0 * vector(7)
 let q_ta = 0
 let q_tb = 0
 let q_tc = 0
