@@ -357,7 +357,7 @@ def coarse_case(case, folder):
                     f"meas tran q_tl when v({la})={VDD / 2} cross=1",
                     f"meas tran q_ta when v({ta})={VDD / 2} cross=1",
                     f"meas tran q_tb when v({tb})={VDD / 2} cross=1",
-                    "let q_t = time[length(time) - 1]",
+                    "let q_t = time[length(time) - 1] - 1e-12",
                     f"meas tran q_ca find v({ca}) at=$&q_t", f"meas tran q_cb find v({cb}) at=$&q_t",
                     "let q_vl = v(" + case["line"][0] + ")[0]",
                     f'echo "res {key} $&q_te $&q_tl $&q_ta $&q_tb $&q_ca $&q_cb $&q_vl"']
