@@ -171,21 +171,6 @@ let q_ylo0 = 0
 let q_yhi0 = 0
 * a search ends in a bracket of at most q_span cells, both of whose ends were probed
 let q_span = 4
-* Thresholds expected from arrival times: a run that reaches done has the edges of every later
-* stage at their comparators' inputs, and each comparator's threshold lies at r plus its late
-* side's lead, within its own offset. Stage 2 runs as decision 1 chose, so a run with decision 1
-* high gives 300, 350 and 375 ps (c2, c3a, c4aa) and one with it low 100, 50 and 25 ps (c2,
-* c3b, c4bb); the first path of each kind seen counts. The runs of the first threshold wait for
-* done for this, and a later search starts at the cell of its estimate.
-let q_est = vector(7)
-let q_hav = 0 * vector(7)
-let q_ta = 0
-let q_tb = 0
-let q_tc = 0
-let q_td = 0
-let q_tf = 0
-let q_tg = 0
-let q_tp = 0
 while q_k < 7
   if q_k > 0
     if q_k = 4
@@ -209,15 +194,6 @@ while q_k < 7
   let q_hip = 0
   let q_gap = q_g[q_k]
   let q_p = q_ic[q_k]
-  if q_hav[q_k] > 0
-    let q_p = floor((q_est[q_k] - q_wlo[q_k]) / q_cell + 0.5)
-    if q_p < 1
-      let q_p = 1
-    end
-    if q_p > q_m[q_k] - 1
-      let q_p = q_m[q_k] - 1
-    end
-  end
   let q_i = 0
   let q_last = 0
   while q_ihi - q_ilo > q_span
@@ -228,20 +204,8 @@ while q_k < 7
         let q_p = floor(q_xe + 0.5)
       else
         * one decision seen: out by the gap, doubling, or farther to where the line through
-        * the last two probes meets zero, up to four gaps; the first threshold's second probe
-        * goes to its estimate, one cell past the first probe at least
+        * the last two probes meets zero, up to four gaps
         let q_sec = 0
-        if q_i = 1
-          if q_hav[q_k] > 0
-            let q_xe = (q_est[q_k] - q_wlo[q_k]) / q_cell
-            if q_hip = 0
-              let q_xe = q_xe + 0.5
-            else
-              let q_xe = q_xe - 0.5
-            end
-            let q_sec = 1
-          end
-        end
         if q_i > 1
           if abs(q_yp - q_yq) > (1e-3 * abs(q_yp))
             let q_xe = q_pp - q_yp * (q_pp - q_pq) / (q_yp - q_yq)
@@ -283,7 +247,7 @@ while q_k < 7
     * alter, not alterparam: the reset that alterparam needs loads the circuit again
     alter @vl[pulse] = [ 0 $&q_vs $&q_del 50p 50p 8n 16n ]
     let q_wait = 0
-    if q_k = 0
+    if q_k + q_i = 0
       let q_wait = 1
     end
     if q_bit[q_k] = 0
@@ -466,49 +430,10 @@ while q_k < 7
     if q_bit[q_k] = 1
       let q_got = q_b1
     end
-    * arrival estimates from a run that reached done, before its read
-    if q_k = 0
-      let q_x = vecmax((v(done) gt 0.6) * (time lt q_read))
-      if q_x > 0.5
-        meas tran q_ta when v(xs.e1)=0.6 rise=1
-        meas tran q_tb when v(xs.l1)=0.6 rise=1
-        let q_est[0] = q_mid + q_ta - q_tb
-        let q_hav[0] = 1
-        meas tran q_ta when v(xs.e2)=0.6 rise=1
-        meas tran q_tb when v(xs.l2)=0.6 rise=1
-        if q_b3 > 0.5
-          if q_hav[1] = 0
-            meas tran q_tc when v(xs.e3a)=0.6 rise=1
-            meas tran q_td when v(xs.l3a)=0.6 rise=1
-            meas tran q_tf when v(xs.e4aa)=0.6 rise=1
-            meas tran q_tg when v(xs.l4aa)=0.6 rise=1
-            let q_est[1] = q_mid + q_ta - q_tb
-            let q_est[2] = q_mid + q_tc - q_td
-            let q_est[3] = q_mid + q_tf - q_tg
-            let q_hav[1] = 1
-            let q_hav[2] = 1
-            let q_hav[3] = 1
-          end
-        else
-          if q_hav[4] = 0
-            meas tran q_tc when v(xs.e3b)=0.6 rise=1
-            meas tran q_td when v(xs.l3b)=0.6 rise=1
-            meas tran q_tf when v(xs.e4bb)=0.6 rise=1
-            meas tran q_tg when v(xs.l4bb)=0.6 rise=1
-            let q_est[4] = q_mid + q_ta - q_tb
-            let q_est[5] = q_mid + q_tc - q_td
-            let q_est[6] = q_mid + q_tf - q_tg
-            let q_hav[4] = 1
-            let q_hav[5] = 1
-            let q_hav[6] = 1
-          end
-        end
-      end
-    end
     * q_y: the decision's sign, scaled by how long the judged comparator took; near the
     * threshold its time grows as tau ln(1/|r - threshold|), so q_y is nearly linear in r
     * the first run waits for done; its comparator's time is read from the waves
-    if q_k = 0
+    if q_k + q_i = 0
       let q_z = (v(xs.d1e) gt 0.6) + (v(xs.d1l) gt 0.6)
       let q_t1 = vecmin(time + (q_z lt 0.5))
     end
