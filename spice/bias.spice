@@ -49,12 +49,12 @@ xcv vcas vss cap_cmim w=18u l=18u                         $ 0.5 pF
 * current; the coarse line and the ramp reference come from it through one NMOS stack on
 * the SAR line and one PMOS diode. Common error of a leg's current by the kit's figures
 * (delvto, factuo, W and L of each instance), device by device in doc/notes/bias_common_error.md:
-* vbn_sdt 0.19%, vbn_crs 0.37%. Added supply current 1.5 uA; every node is always on.
+* vbn_sdt 0.20%, vbn_crs 0.41%. Added supply current 1.5 uA; every node is always on.
 xpi vbn_sdt vdd ibias vss sg13_lv_nmos w=2u l=0.13u         $ always on, with xpip: the pin 20 mV above the line at ss
 xpip ibias vss vbn_sdt vdd sg13_lv_pmos w=2u l=0.13u
-xsd vbn_sdt vss bias_line12x4                               $ 2 uA; 0.19%
+xsd vbn_sdt vss bias_line12x4                               $ 2 uA; 0.20%
 xcs vbn_sdt vss cap_cmim w=36.5u l=36.5u                    $ 2 pF: the legs' drains kick the line at every edge
-xn1 vbp_d vbn_sdt vss bias_line16x2                         $ 0.75 uA; 0.21%
+xn1 vbp_d vbn_sdt vss bias_line16x2                         $ 0.75 uA; 0.24%
 xp0 vbp_d vbp_d vdd vdd sg13_lv_pmos w=12u l=40u            $ gm/I 7.5, 480 um2: 0.08%; leaves xn1 0.4 V at ss
 * coarse: 21 slices of 24 and 1, 2 and 4 more on low ctrim bits, 1.167 (code 0) to 0.875
 * (code 7) of the SAR legs' current, 1/24 a code (doc/notes/ctrim_range.md). The slices
@@ -66,7 +66,7 @@ xpt2 dt2 vbp_d vdd vdd sg13_lv_pmos w=1.88u l=40u
 xst0 vbn_crs ctrim0 dt0 vdd sg13_lv_pmos w=0.3u l=1u        $ long, for leakage at ff
 xst1 vbn_crs ctrim1 dt1 vdd sg13_lv_pmos w=0.3u l=1u
 xst2 vbn_crs ctrim2 dt2 vdd sg13_lv_pmos w=0.3u l=1u
-xcd vbn_crs vbn_crs vss bias_line16x2                       $ 0.75 uA at 1.0; 0.21%
+xcd vbn_crs vbn_crs vss bias_line16x2                       $ 0.75 uA at 1.0; 0.23%
 xccr vbn_crs vss cap_cmim w=36.5u l=36.5u                   $ 2 pF
 .ends bias_lines
 

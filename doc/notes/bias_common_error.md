@@ -16,7 +16,19 @@ The kit's mismatch for one instance: delvto 3.9 mV (NMOS) or 2.2 mV (PMOS) over 
 | vbn_sdt | | | | | | 0.19% | |
 | vbn_crs | | | | | | 0.37% | |
 
-These are the kit's figures, not a run; the contribution bench measures them. vbn_sdt meets the 0.25% share and vbn_crs does not: 0.37% of a 400 ps coarse step is 1.5 ps. Each further halving of a stack's error needs four times its units, and each coarse-line branch is limited by the power-down current. The W term comes from the leg unit's 1 um width; the legs of the cells, m units on one instance, carry the same 0.4% from W as one unit.
+These are the kit's figures applied by hand. contrib's operating points of the bias block (tt, ctrim 3; each instance moved by one kit sigma of delvto, of factuo with the width folded in and of length, the line's move taken at 5.2 /V) give, as root sums over each stack's instances:
+
+| Device | On vbn_sdt | On vbn_crs |
+|---|---|---|
+| xsd | 0.204% | 0.206% |
+| xn1 | | 0.236% |
+| xp0 | | 0.083% |
+| xpc | | 0.075% |
+| xpt2, the 4-slice ctrim mirror, on at code 3 | | 0.047% |
+| xcd | | 0.234% |
+| line | 0.204% | 0.41% |
+
+In a stack the level at the diode's drain counts most: xsd's top level moves vbn_sdt by 0.21 mV a sigma of delvto, its bottom level by 0.04 mV. vbn_sdt meets the 0.25% share and vbn_crs does not: 0.37% of a 400 ps coarse step is 1.5 ps. Each further halving of a stack's error needs four times its units, and each coarse-line branch is limited by the power-down current. The W term comes from the leg unit's 1 um width; the legs of the cells, m units on one instance, carry the same 0.4% from W as one unit.
 
 ## Runs of the new chain
 
