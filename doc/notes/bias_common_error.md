@@ -28,7 +28,7 @@ These are the kit's figures applied by hand. contrib's operating points of the b
 | xcd | | 0.234% |
 | line | 0.204% | 0.41% |
 
-In a stack the level at the diode's drain counts most: xsd's top level moves vbn_sdt by 0.21 mV a sigma of delvto, its bottom level by 0.04 mV. vbn_sdt meets the 0.25% share and vbn_crs does not: 0.37% of a 400 ps coarse step is 1.5 ps. Each further halving of a stack's error needs four times its units, and each coarse-line branch is limited by the power-down current. The W term comes from the leg unit's 1 um width; the legs of the cells, m units on one instance, carry the same 0.4% from W as one unit.
+In a stack the level at the diode's drain counts most: xsd's top level moves vbn_sdt by 0.21 mV a sigma of delvto, its bottom level by 0.04 mV. vbn_sdt meets the 0.25% share and vbn_crs does not: 0.37% (0.41% by the operating points below) of a 400 ps coarse step is 1.5 to 1.6 ps. Each further halving of a stack's error needs four times its units, and each coarse-line branch is limited by the power-down current. The W term comes from the leg unit's 1 um width; the legs of the cells, m units on one instance, carry the same 0.4% from W as one unit.
 
 ## Runs of the new chain
 
