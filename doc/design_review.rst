@@ -201,7 +201,7 @@ listed here yet. Figures are from the schematic, tt, unless they say otherwise.
      - fatal
      - Four cells of about 240 ps of fixed gate delay lie on the SAR path, so the core takes about 2.1 ns at ss against 1.6 ns.
      - The SDT cell's fixed gate delay is budgeted at 75 ps at tt and 120 ps at ss.
-     - sdt_cell_timing on the third cut's stage-1 cell (branch tdc-sar): 86.2 ps at tt and 162.8 ps at ss; the matched cell of attempt 2 spends 350 to 390 ps after its trip. Open.
+     - sdt_cell_timing (signoff sim) on the stage-1 cell of this cut, on the converter's lines: skew 198.6 ps at tt and 211.4 ps at ss, fixed delay 25.8 and 109.1 ps as the intercept of delay against 1/legs, but 223 and 319 ps from the slow side's trip to its output. On a line at 6 uA a 1 x 4 um unit the same cell gave 86.2 and 162.8 ps, and the matched cell of attempt 2 (tdc_sizing.md) spends 350 to 390 ps after its trip. sar_timing was not run on this cut. Open.
    * - V3
      - serious
      - Coarse step 2 held three 400 ps cells.

@@ -48,10 +48,10 @@ Since N grows with (t_fall / sigma)², so does the energy, and neither the overd
 |---|---|---|---|
 | 1 | SAR stage 1 on 23 + 46 units of 1 × 4 µm, as the paper table | skew 23 ps for 200 ps: mid reaches the trip in 44 ps on both sides | 126 and 131 fJ a transition |
 | 2 | SAR stage 1 on a 2.8 × 1.4 µm unit at 48 µA, 500 fF on mid | skew 240 ps; 350 to 390 ps after the trip at 1.6 mV/ps, so far above the 75 ps of fixed delay | 566 and 569 fJ a transition |
-| 3 | coarse cells as the table above, 96 fF MIM on mid | steps within 0.32% of each other at every corner; coarsesteps with 20 samples at tt: 12.0, 10.0, 13.1 ps | coarse and residue_sel 4.55 pJ a conversion, 0.91 mW at 200 MS/s |
+| 3 | coarse cells as the table above, 96 fF MIM on mid | on a held line the steps agree within 0.15, 0.32 and 0.03% at tt, ss and ff, and 20 mismatch samples at tt give 12.0, 10.0 and 13.1 ps; on the bias block the cells lift the 2 pF coarse line by 75 mV in one conversion and the steps part by 17 to 26% | coarse and residue_sel 4.55 pJ a conversion, 0.91 mW at 200 MS/s |
 
 The third attempt shows the price of the correction. Its steps are three times better than the third cut's (42.6, 28.5 and 23.6 ps) at three times the power, and still four times the 3 ps row; its cells' sigma shares at tt are legs 2.2 ps, reading NMOS 2.5 ps, reading PMOS 0.7 ps, edge switch 0.6 ps and the MIM 0.8 ps a cell, and mismatch runs of one cell give 6 to 7 ps, since mid lingers near the trip after the shared charge and the trip's slope is low. Scaled by (t_fall / sigma)², the coarse cells alone would need some 20 to 30 times their energy for 2.2 ps a step, against a converter budget of 1 mW.
 
-The TDC therefore does not close at 0.54 mW and 2.2 ps a step with this cell, on paper or in the runs. The matching rows stay open with their figures. What this cut takes is the bias chain, which the contribution bench showed to be the largest share of the SAR steps' sigma (9.8 of 13.1 ps on the 200 ps step, step_contributions.md), built on the third cut's own leg unit so that its cells keep their tuning. The cells and the comparator stay as they were. The coarse line of attempt 3 stays on the branch tdc-coarse of the project's repository.
+The TDC therefore does not close at 0.54 mW and 2.2 ps a step with this cell, on paper or in the runs. The matching rows stay open with their figures. What this cut takes is the bias chain, which the contribution bench showed to be the largest share of the SAR steps' sigma (9.8 of 13.1 ps on the 200 ps step, step_contributions.md), built on the third cut's own leg unit so that its cells keep their tuning. The cells and the comparator stay as they were. The coarse line of attempt 3 stays on the branch tdc-coarse of the project's repository, with its notes (coarse_leg_charge.md, coarse_step_sigma.md, coarse_line_kick.md there); holding its line within 2 mV would take about 250 pF.
 
 A cell whose delay the legs set must either keep its legs out of the switched node or let them conduct only during the conversion, and both cost power or a line. The next revision of the plan has to choose among a larger step budget, a different delay cell, a calibration of the steps, or more power.
