@@ -12,3 +12,5 @@ Two repairs were tried:
 | a MIM capacitor of 96 fF on the middle node, fewer units (15 base, 8 skew) | the node keeps about 0.2 V above the trip after the charge is shared, skew 413 ps, 430 to 480 fJ a cell |
 
 The second is taken (sdt_cell parameter cm, no device at its default of 0). The charge each unit takes is the same in every cell of the line, so it shortens the fast and the slow cell alike and drops out of the skew: coarsesteps (hand run, line held at 6 uA a unit) gives steps within 0.15% of each other at tt, 0.32% at ss and 0.03% at ff. The price is energy: the coarse cells take about 3.6 pJ a conversion against 0.9 pJ in the budget, half of it in the reading inverter, which conducts while the middle node lingers near its trip after the charge sharing.
+
+The coarse line of this note stays on the branch tdc-coarse of the project's repository; this cut keeps the third cut's coarse line (tdc_sizing.md).

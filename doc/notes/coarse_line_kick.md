@@ -7,3 +7,5 @@ A deck of one conversion of coarse and residue_sel (dt = 200 ps, tt, nominal, th
 Cause: when an edge switch closes, the legs' drains rise from vss to about 0.4 V and their channels leave triode (coarse_leg_charge.md). Part of that charge is the gate's, and it comes from the line: 184 units in the eight coarse cells, about 0.5 pC, onto 2 pF and the legs' own gates. Cells that fire later run on a higher line, so each step depends on the order of the edges.
 
 Not fixed. Holding the kick to 2 mV, still 1% of a leg's current, would take about 250 pF on the line; the repair is the same as for the charge on the middle node, a unit leg with less channel charge for its current.
+
+The coarse line of this note stays on the branch tdc-coarse of the project's repository; this cut keeps the third cut's coarse line (tdc_sizing.md).

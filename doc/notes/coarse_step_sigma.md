@@ -7,3 +7,5 @@ A cell bench with the same mismatch, one slow and one fast coarse cell on one in
 Cause: the legs take about 5 fC a unit from the middle node when the switch closes (coarse_leg_charge.md), so the node lands about 0.1 V above the trip and then falls at its legs' current over the whole capacitance, about 0.35 mV/ps for the slow cell. A 1.5 mV trip sigma is then 4 ps, and the reading inverter's output edge, slow for the same reason, carries the mismatch of the small inverters behind it. The leg term follows the whole delay (0.5% a mV), not the fall after the sharing.
 
 Not fixed. A steeper fall at the trip needs more current for the same shared charge, which the 1 x 4 um unit cannot give: its channel charge is fixed by its area and its current by the line. A shorter unit of the same area, as the note on the unit leg's own time constant proposes, is the repair; the coarse cell's counts and capacitor then have to be set again.
+
+The coarse line of this note stays on the branch tdc-coarse of the project's repository; this cut keeps the third cut's coarse line (tdc_sizing.md).

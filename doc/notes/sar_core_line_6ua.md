@@ -16,3 +16,5 @@ failed_checks is 3, and sar_timing at tt stops with its first threshold at the l
 The cause is the same charge sharing as in the unit-leg cell: at the higher line the middle node reaches its trip in 59 ps on the slow side, and most of each delay comes after the trip, from the reading inverter, so the steps no longer follow the legs. Path a's 100 ps step also loses nearly all of its skew, which points to decision 1 driving the stage-2 legs after the later side's middle node has begun to fall; this was not isolated.
 
 The core needs its new cell before it is tuned again. Until then, the 200 ps and 100 ps rows fail on this branch.
+
+The cells and decks of this note stay on the branch tdc-sar of the project's repository; this cut keeps the third cut's cells and comparator, and its lines stand where the third cut's did (tdc_sizing.md).

@@ -31,3 +31,5 @@ Not done; it changes the interface shared by the coarse line, the residue delays
 - The first stage's 200 ps from two cells of 100 ps: leg area grows with the square of the fall, so two 150 ps falls need half the area of one 300 ps fall.
 
 The third cut's cell (5 µm of legs at L 1 µm) shares the same way, less: at the 6 µA line its mid reaches the trip in 59 ps on the slow side (sdt_cell_timing at tt), and most of its delay comes after the trip.
+
+The cells and decks of this note stay on the branch tdc-sar of the project's repository; this cut keeps the third cut's cells and comparator, and its lines stand where the third cut's did (tdc_sizing.md).

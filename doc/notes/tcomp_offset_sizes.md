@@ -17,3 +17,5 @@ A faster input edge does not help: doubling the drivers moved the input's figure
 tcomp_timing with 20 samples at tt (signoff sim) on the two-finger variant gave 0.97 ps, against 0.64 ps from the three device pairs' delvto, so about 0.7 ps comes from other devices or from the kit's mobility, width and length terms, as in the third cut (1.21 against 0.97 ps). Which devices carry it was not isolated; the pull-ups on the inputs (xux, xuy) and the output inverters, whose trips decide when each load is cut, are the next to offset. The variant was not kept: it doubles the energy for a fifth less offset.
 
 The three targets together need another circuit, or a budget that trades one of them; the comparator of the third cut stays.
+
+The cells and decks of this note stay on the branch tdc-sar of the project's repository; this cut keeps the third cut's cells and comparator, and its lines stand where the third cut's did (tdc_sizing.md).
