@@ -186,7 +186,7 @@ listed here yet. Figures are from the schematic, tt, unless they say otherwise.
      - serious
      - At ss the coarse steps spread by 10% because p+800 is one cell of 800 ps skew.
      - Every coarse step the skew of one 400 ps cell, p+800 from p+400 through a second cell.
-     - Built on the branch tdc-coarse only (attempt 3 of tdc_sizing.md): its steps agree within 0.15, 0.32 and 0.03% at tt, ss and ff (coarsesteps, line held at 6 uA a unit), but at three times the coarse line's power, so it is not in this cut. Open.
+     - Built and not taken (attempt 3 of tdc_sizing.md): its steps agree within 0.15, 0.32 and 0.03% at tt, ss and ff (coarsesteps, line held at 6 uA a unit), but at three times the coarse line's power, so it is not in this cut. Open.
    * - T7
      - minor
      - The design review carried stale figures, and signoff/pending held rows ending in /schematic that name no item of the report.
@@ -206,7 +206,7 @@ listed here yet. Figures are from the schematic, tt, unless they say otherwise.
      - serious
      - Coarse step 2 held three 400 ps cells.
      - Bin 2's pair from the n+400 and p+400 taps, no residue cell.
-     - Built on the branch tdc-coarse with T2; not in this cut.
+     - Built with T2 and not taken.
    * - V4
      - serious
      - The chain that makes the delay-leg line ran in weak inversion and gave about 5% of common error.

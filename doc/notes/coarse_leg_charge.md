@@ -13,4 +13,4 @@ Two repairs were tried:
 
 The second is taken (sdt_cell parameter cm, no device at its default of 0). The charge each unit takes is the same in every cell of the line, so it shortens the fast and the slow cell alike and drops out of the skew: coarsesteps (hand run, line held at 6 uA a unit) gives steps within 0.15% of each other at tt, 0.32% at ss and 0.03% at ff. The price is energy: the coarse cells take about 3.6 pJ a conversion against 0.9 pJ in the budget, half of it in the reading inverter, which conducts while the middle node lingers near its trip after the charge sharing.
 
-The coarse line of this note stays on the branch tdc-coarse of the project's repository; this cut keeps the third cut's coarse line (tdc_sizing.md).
+The coarse line of this note was not taken into the converter; the tree keeps the third cut's coarse line (tdc_sizing.md).

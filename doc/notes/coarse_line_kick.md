@@ -8,4 +8,4 @@ Cause: when an edge switch closes, the legs' drains rise from vss to about 0.4 V
 
 Not fixed. Holding the kick to 2 mV, still 1% of a leg's current, would take about 250 pF on the line; the repair is the same as for the charge on the middle node, a unit leg with less channel charge for its current.
 
-The coarse line of this note stays on the branch tdc-coarse of the project's repository; this cut keeps the third cut's coarse line (tdc_sizing.md).
+The coarse line of this note was not taken into the converter; the tree keeps the third cut's coarse line (tdc_sizing.md).

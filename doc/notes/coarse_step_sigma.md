@@ -8,4 +8,4 @@ Cause: the legs take about 5 fC a unit from the middle node when the switch clos
 
 Not fixed. A steeper fall at the trip needs more current for the same shared charge, which the 1 x 4 um unit cannot give: its channel charge is fixed by its area and its current by the line. A shorter unit of the same area, as the note on the unit leg's own time constant proposes, is the repair; the coarse cell's counts and capacitor then have to be set again.
 
-The coarse line of this note stays on the branch tdc-coarse of the project's repository; this cut keeps the third cut's coarse line (tdc_sizing.md).
+The coarse line of this note was not taken into the converter; the tree keeps the third cut's coarse line (tdc_sizing.md).

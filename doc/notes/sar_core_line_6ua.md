@@ -17,4 +17,4 @@ The cause is the same charge sharing as in the unit-leg cell: at the higher line
 
 The core needs its new cell before it is tuned again. Until then, the 200 ps and 100 ps rows fail on this branch.
 
-The cells and decks of this note stay on the branch tdc-sar of the project's repository; this cut keeps the third cut's cells and comparator, and its lines stand where the third cut's did (tdc_sizing.md).
+The cells of this note were not taken into the converter; the tree keeps the third cut's cells, and its lines stand where the third cut's did (tdc_sizing.md).

@@ -32,4 +32,4 @@ Not done; it changes the interface shared by the coarse line, the residue delays
 
 The third cut's cell (5 µm of legs at L 1 µm) shares the same way, less: at the 6 µA line its mid reaches the trip in 59 ps on the slow side (sdt_cell_timing at tt), and most of its delay comes after the trip.
 
-The cells and decks of this note stay on the branch tdc-sar of the project's repository; this cut keeps the third cut's cells and comparator, and its lines stand where the third cut's did (tdc_sizing.md).
+The cells of this note were not taken into the converter; the tree keeps the third cut's cells, and its lines stand where the third cut's did (tdc_sizing.md).

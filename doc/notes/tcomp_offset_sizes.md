@@ -18,4 +18,4 @@ tcomp_timing with 20 samples at tt (signoff sim) on the two-finger variant gave 
 
 The three targets together need another circuit, or a budget that trades one of them; the comparator of the third cut stays.
 
-The cells and decks of this note stay on the branch tdc-sar of the project's repository; this cut keeps the third cut's cells and comparator, and its lines stand where the third cut's did (tdc_sizing.md).
+The cells of this note were not taken into the converter; the tree keeps the third cut's cells, and its lines stand where the third cut's did (tdc_sizing.md).

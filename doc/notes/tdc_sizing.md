@@ -52,6 +52,6 @@ Since N grows with (t_fall / sigma)², so does the energy, and neither the overd
 
 The third attempt shows the price of the correction. Its steps are three times better than the third cut's (42.6, 28.5 and 23.6 ps) at three times the power, and still four times the 3 ps row; its cells' sigma shares at tt are legs 2.2 ps, reading NMOS 2.5 ps, reading PMOS 0.7 ps, edge switch 0.6 ps and the MIM 0.8 ps a cell, and mismatch runs of one cell give 6 to 7 ps, since mid lingers near the trip after the shared charge and the trip's slope is low. Scaled by (t_fall / sigma)², the coarse cells alone would need some 20 to 30 times their energy for 2.2 ps a step, against a converter budget of 1 mW.
 
-The TDC therefore does not close at 0.54 mW and 2.2 ps a step with this cell, on paper or in the runs. The matching rows stay open with their figures. What this cut takes is the bias chain, which the contribution bench showed to be the largest share of the SAR steps' sigma (9.8 of 13.1 ps on the 200 ps step, step_contributions.md), built on the third cut's own leg unit so that its cells keep their tuning. The cells and the comparator stay as they were. The coarse line of attempt 3 stays on the branch tdc-coarse of the project's repository, with its notes (coarse_leg_charge.md, coarse_step_sigma.md, coarse_line_kick.md there); holding its line within 2 mV would take about 250 pF.
+The TDC therefore does not close at 0.54 mW and 2.2 ps a step with this cell, on paper or in the runs. The matching rows stay open with their figures. What this cut takes is the bias chain, which the contribution bench showed to be the largest share of the SAR steps' sigma (9.8 of 13.1 ps on the 200 ps step, step_contributions.md), built on the third cut's own leg unit so that its cells keep their tuning. The cells and the comparator stay as they were. The coarse line of attempt 3 was not taken; its notes are coarse_leg_charge.md, coarse_step_sigma.md and coarse_line_kick.md, and holding its line within 2 mV would take about 250 pF.
 
 A cell whose delay the legs set must either keep its legs out of the switched node or let them conduct only during the conversion, and both cost power or a line. The next revision of the plan has to choose among a larger step budget, a different delay cell, a calibration of the steps, or more power.
