@@ -1,13 +1,25 @@
 # Jontra: make build, then the targets below; every run but contrib goes through signoff
 SIGNOFF ?= signoff
 CONFIG  := signoff/jontra.toml
-PYTHON  ?= python3
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
+SYSTEM_PYTHON := $(shell command -v python3)
+
+# the command benches run python3 from PATH, so every target finds the venv first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 include syn/Makefile
 
+# numpy, scipy and pytest in a venv of the project's own
+$(VENV)/installed: pyproject.toml
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -e '.[test]'
+	touch $@
+
 .PHONY: build typ corners mc wake logic flow test core model clean contrib
 
-build: ctrl
+build: $(VENV)/installed ctrl
 
 typ: build
 	$(SIGNOFF) sim $(CONFIG) conv --corner tt
