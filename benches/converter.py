@@ -68,7 +68,7 @@ def supplies(held):
     """
     lines = [f"vdd vdd 0 pwl(0 0 0.5n {VDD})", f"vdvdd dvdd 0 pwl(0 0 0.5n {DVDD})",
              f"vib vddib 0 pwl(0 0 0.5n {VDD})", "iib vddib ibias 2u",
-             "vibc ibc 0 pwl(0 1 2n 1 2.05n 0)", ".model ibias_hold sw vt=0.5 vh=0.1 ron=100 roff=1e12"]
+             "vibc ibc 0 pwl(0 1 2n 1 2.05n 0)", ".model ibias_hold sw vt=0.5 vh=0.1 ron=1 roff=1e12"]
     for index, (node, volts) in enumerate(sorted(held.items())):
         lines.append(f"vhold{index} hold{index} 0 {volts:.6f}")
         lines.append(f"shold{index} {node} hold{index} ibc 0 ibias_hold")
