@@ -39,7 +39,7 @@ SAR = {
     "name": "sar step200",
     "deck": "benches/sarsteps.sp",
     "files": ["spice/bias.spice", "spice/cells.spice", "spice/sar_core.spice"],
-    "measured_ps": 12.5,                        # third cut, sarsteps, tt, 20 samples
+    "measured_ps": 8.76,                        # sarsteps, tt, 20 samples, this cut
     "inputs": ("xs.e1", "xs.l1"),               # comparator inputs; the first is the late side's
     "comparator": ("xs.xc1", "x", "y"),         # instance and its two regenerating nodes
     "groups": {
@@ -54,7 +54,7 @@ COARSE = {
     "name": "coarse step1",
     "deck": "benches/coarsesteps.sp",
     "files": ["spice/bias.spice", "spice/cells.spice", "spice/coarse.spice", "spice/residue_sel.spice"],
-    "measured_ps": 42.6,                        # third cut, coarsesteps, tt, 20 samples
+    "measured_ps": 45.5,                        # coarsesteps, tt, 20 samples, this cut
     "taps": ("tn0", "tp4"),                     # the flash comparator's inputs at this step
     "residue": ("e", "l"),
     "nominal_dt": -400e-12,

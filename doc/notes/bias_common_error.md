@@ -43,3 +43,15 @@ bias_trim (hand runs of the deck with the corner's models; one unit of 1/4 um re
 No line leaves 1% of its current after release at any corner. The ideal ratios are 0.875, 1.042 and 1.167; without the 399 load units the eight codes fall within 0.04% of them at tt, 1% at ss and 0.3% at ff. The ramp keeps its values: sink current 58.16, 61.75 and 53.68 uA against 58.17, 61.93 and 54.78 uA before, vbn_ramp and vcas within 3 mV at tt and ss and 6 mV at ff. pdcur at ff (signoff sim, schematic) reads 8.59 uA against 7.65 uA before and 10 uA allowed.
 
 The loads' gate current is what moves the ratio at ff. 400 leg units (1600 um2) draw 7 nA at tt and 41 nA at ff and 100 C with their drains at 0.45 V, 17 and 115 nA with their drains at 0 V. On the 0.75 uA coarse diode that is 1% at tt and 5% at ff of the line's current, and ctrim takes it out, since it is the same for every cell on the line; but the legs of the finished TDC hold about 5000 um2 of gate on the two lines, three times the bench's load on each, so at ff a line could lose 5 to 15% of its current, and part of that changes with the legs' drain voltages during a conversion. A larger coarse-line current, or leg gates of less area, would have to follow if the coarse steps at ff need it.
+
+## On the third cut's leg unit
+
+The cells of this cut keep the third cut's legs (L 1 um), which the 1/4 um unit's line at 0.60 V runs far too fast (sar_core_line_6ua.md). The chain is therefore built as above but from the third cut's unit: the SAR line diode is 26 levels of 8 units of 1/1 um at 2 uA, the mirror xn1 and the coarse diode 26 levels of 3 units, so every branch carries what it did and the lines stand where the third cut's 32-unit stacks held them. Operating points of the bias block alone, ctrim 3:
+
+| Corner | vbn_sdt (V) | vbn_crs (V) | Third cut (V) |
+|---|---|---|---|
+| tt | 0.4587 | 0.4639 | 0.4595, 0.4651 |
+| ss | 0.5195 | 0.5233 | 0.5210, 0.5258 |
+| ff | 0.3942 | 0.4009 | 0.4009, 0.4083 |
+
+The ff lines stand 7 mV lower, about 6% less leg current, which the trim search absorbs. make contrib puts the chain's share of the 200 ps step at 0.54 ps, 0.26% (step_contributions.md); by the kit's figures the coarse line carries about 0.6%, since its two 78 um2 stacks sit at the third cut's density in near-weak inversion.

@@ -29,3 +29,17 @@ Against the 12.5 ps of the 20-sample run the sum is 5% high, inside the 20% that
 | the 32 units of the line stack xbias.xsd together | 0.5/1 um each | 1.95 |
 
 The bias chain is the largest share, 9.8 ps of the 13.1, as the review expected; xn0 alone is 0.47% of the leg current at 1.72 ps a mV. The slow cell carries most of the rest through its legs and its reading inverter, and the second inverter of each cell still counts (2.3 and 1.9 ps), since the first inverter's output is slow. The comparator's 0.73 ps agrees with tcomp_timing's 1.21 ps of offset only in order: the bench's inputs come from drivers, not cells.
+
+## SAR step of 200 ps on this cut
+
+The same bench on this cut, whose delay-leg lines come from stacks of the third cut's own 1/1 um leg unit in strong inversion (bias_common_error.md), with the third cut's cells (tt, nominal circuit, 2 processes): threshold 207.6 ps by arrival times, 25.2 mV a ps at c1, 1.73 ps of step a mV of vbn.
+
+| Group | delvto (ps) | factuo and W (ps) | L (ps) | Total (ps) |
+|---|---|---|---|---|
+| e cell, the slow side | 7.63 | 1.41 | 2.65 | 8.20 |
+| l cell, the fast side | 2.63 | 0.85 | 1.71 | 3.25 |
+| comparator c1 | 0.68 | 0.18 | 0.15 | 0.73 |
+| bias chain to vbn_sdt | 0.51 | 0.16 | 0.04 | 0.54 |
+| root sum of squares | | | | 8.86 |
+
+sarsteps with 20 samples at tt on this cut gives 8.76 ps, 1% below the sum. The chain's share fell from 9.8 to 0.54 ps, 0.26% of the step; in the 26-level stack of the line diode the top level counts three times the bottom one (0.20 against 0.06 ps). What is left is the slow cell's legs and its reading inverter, which the cells' sizing must take (tdc_sizing.md).
