@@ -56,19 +56,21 @@ The converter fits its conversions within the period at tt and ff, but its done 
 
 ## Setting up and running
 
-The project needs the `signoff` command, which judges every figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. The last whole CI run, of commit 4941ecd in a fresh clone, took 82 minutes on 8 cores and ended `SIGNOFF FAIL`: every failing row of the specification stood in `signoff/pending`, but the planted fault's patch no longer applied to the SAR core, whose stage-2 legs had been set again for the new comparator. The patch now follows them. On a fresh clone of the mended commit, `signoff run signoff/jontra.toml --only faults` applied it and read sar_step100_nominal at 4.66 ps against 90 to 110 ps, so the fault is caught (the same row read 103.05 ps without it in the CI run above); the check's clean comparison, a whole run of the specification, was stopped unfinished, so the check itself gave no verdict. ngspice 45 with the Icarus co-simulation library, Icarus Verilog, Yosys with read_slang, OpenROAD and KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` and the IHP SG13G2 kit under `$PDK_ROOT` must be installed.
+The project needs the `signoff` command, which judges every figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. CI_RUN_SENTENCE ngspice 45 with the Icarus co-simulation library, Icarus Verilog, Yosys with read_slang, OpenROAD and KLayout, OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3.11 with venv must be installed; the Makefile makes its own venv with numpy, scipy and pytest in `build/venv`.
 
 On a fresh clone, the main job and the tests are:
 
 ```
-bash .ci/run        # venv, build, tests, then signoff run signoff/jontra.toml
-make test           # the tests alone, after make build
+make typ            # conv at tt: trim search, the 64-point sine on the whole converter, SNDR and power
+make test           # the measurement code's tests and the logic bench in Icarus
 ```
+
+`bash .ci/run` runs `make build`, `make test` and then the whole sign-off, `signoff run signoff/jontra.toml`.
 
 | Target | What it runs |
 |---|---|
-| `make build` | the RTL for co-simulation, the synthesised netlist of jontra_ctrl and its cell-level SPICE |
-| `make typ` | conv at tt: trim search, the 64-point sine, SNDR, power and the codes |
+| `make build` | the venv, the RTL for co-simulation, the synthesised netlist of jontra_ctrl and its cell-level SPICE |
+| `make typ` | conv at tt: trim search, the 64-point sine, SNDR, power by block and the codes |
 | `make corners` | conv at every corner |
 | `make mc` | sarsteps, coarsesteps and tcomp_timing with 20 fixed-seed mismatch samples at tt |
 | `make wake` | power-down release with a DC input at two clock phases |
@@ -79,7 +81,7 @@ make test           # the tests alone, after make build
 | `make flow` | the stock OpenROAD flow on jontra_ctrl in build/flow, slow and fast corners |
 | `make core`, `make model` | not built yet (see `signoff/pending`) |
 
-The benches run from the project's root and need Python with numpy and scipy (the venv that `.ci/run` makes). `signoff sim signoff/jontra.toml BENCH --corner tt` runs any one bench.
+`signoff sim signoff/jontra.toml BENCH --corner tt` runs any one bench; `--samples 0` leaves out the mismatch samples of a bench whose rows have them.
 
 ## Repository
 
