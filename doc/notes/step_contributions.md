@@ -43,3 +43,20 @@ The same bench on this cut, whose delay-leg lines come from stacks of the third 
 | root sum of squares | | | | 8.86 |
 
 sarsteps with 20 samples at tt on this cut gives 8.76 ps, 1% below the sum. The chain's share fell from 9.8 to 0.54 ps, 0.26% of the step; in the 26-level stack of the line diode the top level counts three times the bottom one (0.20 against 0.06 ps). What is left is the slow cell's legs and its reading inverter, which the cells' sizing must take (tdc_sizing.md).
+
+## Coarse step 1 on this cut
+
+The same bench on this cut (tt, nominal circuit): threshold -391.8 ps, 3.10 ps of step a mV of vbn_crs.
+
+| Group | delvto (ps) | factuo and W (ps) | L (ps) | Total (ps) |
+|---|---|---|---|---|
+| p+400 tap cell | 14.46 | 2.55 | 3.78 | 15.16 |
+| p+800 tap cell | 32.89 | 6.15 | 5.51 | 33.91 |
+| p+400 chain | 2.51 | 1.00 | 1.63 | 3.16 |
+| p+800 chain | 2.50 | 1.00 | 1.62 | 3.14 |
+| mux, e side | 2.38 | 0.94 | 2.78 | 3.78 |
+| mux, l side | 2.37 | 0.92 | 2.78 | 3.77 |
+| bias chain to vbn_crs | 2.37 | 0.57 | 0.14 | 2.44 |
+| root sum of squares | | | | 37.87 |
+
+coarsesteps with 20 samples at tt on this cut gives 45.5 ps, 17% above the sum, inside the 20% the bench must hold; the chains and the mux, which the bench reads only for this step, come to about 7 ps together. The chain's share fell from 17.6 to 2.4 ps (0.61% of the step, on the coarse line's two 78 um2 stacks), and the two tap cells are now nearly all of it.
