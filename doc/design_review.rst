@@ -181,7 +181,7 @@ listed here yet. Figures are from the schematic, tt, unless they say otherwise.
      - fatal
      - With 20 samples the SAR steps measured 12.5, 7.4, 5.5 and 5.0 ps, the coarse steps 42.6, 28.5 and 23.6 ps and the comparator 1.21 ps, against 3 ps; the cells were sized for speed.
      - Sizes from the Matching section on paper, checked by a contribution bench (make contrib). The paper sizes do not work as cells: the legs' channels give the middle node more charge than they conduct in a fall, which the plan's tables leave out (tdc_sizing.md). The bias chain, the largest share, is rebuilt; the cells and the comparator stay.
-     - make contrib on the third cut: 13.1 ps for the 200 ps step against 12.5 ps measured, 9.8 ps of it from the bias chain (step_contributions.md). Three recorded attempts at matched cells (tdc_sizing.md); the best coarse line gave 12.0, 10.0 and 13.1 ps at 0.91 mW. Mismatch runs of this cut: see the README.
+     - make contrib on the third cut: 13.1 ps for the 200 ps step against 12.5 ps measured, 9.8 ps of it from the bias chain (step_contributions.md). Three recorded attempts at matched cells (tdc_sizing.md); the best coarse line gave 12.0, 10.0 and 13.1 ps at 0.91 mW. This cut, 20 samples at tt: SAR steps 8.76, 8.32, 4.28, 5.62 ps and 7.77, 8.14, 5.52 ps on the second path (contrib 8.86 ps for the 200 ps step), coarse steps 45.5, 28.5, 26.4 ps (contrib 37.9 ps for step 1), comparator 1.21 ps; a wider comparator gave 0.663 ps but is not taken yet (tcomp_offset_sizing.md). Open.
    * - T2
      - serious
      - At ss the coarse steps spread by 10% because p+800 is one cell of 800 ps skew.
@@ -196,7 +196,7 @@ listed here yet. Figures are from the schematic, tt, unless they say otherwise.
      - fatal
      - With the Matching table's sizes the cells and comparators need at least 0.70 mW against the TDC's 0.50 mW.
      - The TDC is budgeted from its instance count at 2.68 pJ a conversion.
-     - The instance count closes on paper only without the legs' shared charge; with it, the measured coarse cells alone take 3.9 pJ (tdc_sizing.md). conv now prints each block's power from its own supply source (power_tdc_mw).
+     - The instance count closes on paper only without the legs' shared charge; with it, the measured coarse cells alone take 3.9 pJ (tdc_sizing.md). conv now prints each block's power from its own supply source: at tt coarse 0.118, residue_sel 0.150 and sar_core 0.397 mW, 0.665 mW for the TDC (conv, signoff sim, this cut).
    * - V2
      - fatal
      - Four cells of about 240 ps of fixed gate delay lie on the SAR path, so the core takes about 2.1 ns at ss against 1.6 ns.
@@ -211,7 +211,7 @@ listed here yet. Figures are from the schematic, tt, unless they say otherwise.
      - serious
      - The chain that makes the delay-leg line ran in weak inversion and gave about 5% of common error.
      - Line diodes and mirrors as stacks of the leg unit in strong inversion, ibias itself the SAR line's current.
-     - make contrib put 9.8 of the 200 ps step's 13.1 ps in the old chain. The new chain on the third cut's 1/1 um unit: see bias_common_error.md and the README for its contribution and mismatch runs.
+     - make contrib put 9.8 of the 200 ps step's 13.1 ps in the old chain. The new chain on the third cut's 1/1 um unit: make contrib puts its share at 0.54 ps of the 200 ps step (0.26%) and 2.4 ps of coarse step 1 (0.61%), against 9.8 and 17.6 ps before; the 200 ps step's sigma fell from 12.5 to 8.76 ps (sarsteps, 20 samples). pd_current: see the README.
    * - V5
      - serious
      - At 10 s a simulated ns CI needs at least 324 CPU-minutes.
