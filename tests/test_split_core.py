@@ -39,19 +39,11 @@ def test_continued_instance_is_joined(converter):
     assert "clk_g" in sequencer and sequencer.endswith("vdd_sequencer vss sequencer")
 
 
-def test_block_without_supply_pins_fails(converter, tmp_path, monkeypatch):
+@pytest.mark.parametrize("body", ["xsar a vdd sar_core",        # a block without its supply pins
+                                  "xnew a vdd vss other"])      # an instance of no known block
+def test_unexpected_core_fails(converter, tmp_path, monkeypatch, body):
     (tmp_path / "spice").mkdir()
-    (tmp_path / "spice/jontra_core.spice").write_text(
-        ".subckt jontra_core a vdd vss\nxsar a vdd sar_core\n.ends\n")
-    monkeypatch.setattr(converter, "ROOT", tmp_path)
-    with pytest.raises(SimulationError):
-        converter.split_core()
-
-
-def test_unknown_instance_fails(converter, tmp_path, monkeypatch):
-    (tmp_path / "spice").mkdir()
-    (tmp_path / "spice/jontra_core.spice").write_text(
-        ".subckt jontra_core a vdd vss\nxnew a vdd vss other\n.ends\n")
+    (tmp_path / "spice/jontra_core.spice").write_text(f".subckt jontra_core a vdd vss\n{body}\n.ends\n")
     monkeypatch.setattr(converter, "ROOT", tmp_path)
     with pytest.raises(SimulationError):
         converter.split_core()
