@@ -33,7 +33,7 @@ mc: build
 	$(SIGNOFF) sim $(CONFIG) tcomp_timing --corner tt --samples 20
 
 # each device's share of the step sigmas, tt, nominal; outside CI
-contrib:
+contrib: $(VENV)/installed
 	$(PYTHON) benches/contrib.py --detail
 
 wake: build
