@@ -216,4 +216,4 @@ listed here yet. Figures are from the schematic, tt, unless they say otherwise.
      - serious
      - At 10 s a simulated ns CI needs at least 324 CPU-minutes.
      - conv at about 4 s a simulated ns; the step benches at 1.2, 0.8 and 0.2 CPU-minutes a sample.
-     - tcomp_timing now 0.14 CPU-minutes a sample, coarsesteps about 0.9, sarsteps 2 to 3 (step_bench_cpu.md). conv is unchanged. Open.
+     - tcomp_timing now 0.14 CPU-minutes a sample, coarsesteps about 0.9, sarsteps 2 to 3 (step_bench_cpu.md). The whole CI run of commit 6ab8a1b took 48 minutes on 8 cores and 318 CPU-minutes, against 82 minutes for the fifth cut; conv and wake at tt and ff are about half of it, at about 10 s of CPU a simulated ns as before (bench_cpu.md). Open.

@@ -20,43 +20,44 @@ Jontra is a 6-bit, 200 MS/s two-step time-domain ADC in IHP SG13G2, built from 1
 
 ## Results
 
-Every figure comes from the schematic (no block is drawn yet), nominal unless a sample count is given, from the whole `signoff run` of this cut on a clean clone (CI's command, 82 minutes on 8 cores, of commit 4941ecd; the planted fault's patch did not apply there and was mended after it, see below) unless the run says otherwise; `signoff run signoff/jontra.toml` remakes them all, and `signoff/pending` lists what is not met.
+Every figure comes from the schematic (no block is drawn yet), nominal unless a sample count is given, from the whole `signoff run` of commit 6ab8a1b on a clean clone (CI's command; its time is under Setting up and running) unless the run says otherwise; `signoff run signoff/jontra.toml` remakes them all, and `signoff/pending` lists what is not met.
 
 | Row of the specification | Limit | Figure now | Run |
 |---|---|---|---|
-| SNDR at typical | at least 33 dB | 34.56 dB (trim 10, ctrim 5; HD3 -42.6 dBc, SFDR 42.6 dB) | conv, tt |
-| SNDR at every corner | at least 31 dB | 34.56 dB at tt, 33.43 dB at ff (trim 9, ctrim 6; HD3 -45.8 dBc, SFDR 42.9 dB); at ss the trim search finds trim 12 and ctrim 2, but done comes after the next edge (5.23 ns after its own in the first conversion of each segment), so conv stops at the first forced reset | conv |
-| Power at typical | at most 1 mW | 1.33 mW (1.14 analog with ibias, 0.19 logic); by block in doc/notes/power_breakdown.md | conv, tt |
-| Wake-up | at most 50 ns | 17.4 ns at tt and at ff (settled code 47; 14.7 ns for a release 0.3 ns after an edge, 17.4 ns at 2.6 ns); at ss the reference run loses its done, as conv does | wake |
-| Power-down current at ff | at most 10 uA | 8.59 uA (delay-leg lines from leg-unit stacks; 7.65 uA before) | pdcur, ff |
-| SDT step mismatch, extracted | sigma at most 3 ps | core not drawn; on the schematic 12.5, 7.4, 5.5, 5.0 ps (200, 100, 50, 25 ps steps), 8.5, 7.3, 5.6 ps on the second path | sarsteps, tt, 20 samples |
-| Coarse step mismatch | sigma at most 3 ps | 42.6, 28.5, 23.6 ps | coarsesteps, tt, 20 samples |
+| SNDR at typical | at least 33 dB | 33.61 dB (trim 10, ctrim 5; HD3 -43.7 dBc, SFDR 41.9 dB) | conv, tt |
+| SNDR at every corner | at least 31 dB | 33.61 dB at tt, 33.35 dB at ff (trim 8, ctrim 6; HD3 -43.0 dBc, SFDR 43.0 dB); at ss the trim search finds trim 11 and ctrim 2, but done comes after the next edge, so conv stops at the first forced reset | conv |
+| Power at typical | at most 1 mW | 1.33 mW (1.14 analog with ibias, 0.19 logic) | conv, tt |
+| Wake-up | at most 50 ns | 17.4 ns at tt and at ff (settled code 47); at ss the reference run loses its done, as conv does | wake |
+| Power-down current at ff | at most 10 uA | 9.22 uA | pdcur, ff |
+| SDT step mismatch, extracted | sigma at most 3 ps | core not drawn; on the schematic 8.76, 8.32, 4.28, 5.62 ps (200, 100, 50, 25 ps steps), 7.77, 8.14, 5.52 ps on the second path | sarsteps, tt, 20 samples |
+| Coarse step mismatch | sigma at most 3 ps | 45.5, 28.5, 26.4 ps | coarsesteps, tt, 20 samples |
 | DNL, INL from the model | 0.5, 0.75 LSB | model not built | model |
 
 | Block figure | Value | Run |
 |---|---|---|
-| SAR steps, both decision paths | 207.1, 103.0, 52.4, 26.5 ps and 104.8, 52.7, 27.2 ps at tt; 216.3, 106.4, 53.1, 25.3 ps and 107.7, 52.9, 24.9 ps at ss; 216.0, 106.5, 53.4, 26.7 ps and 109.3, 54.7, 28.2 ps at ff | sarsteps at tt; conv's trim search at ss and ff |
-| Coarse steps, p and n to e and l, ctrim 3 | 392.3, 383.4, 387.7 ps at tt; 465.9, 421.6, 426.7 ps at ss; 375.2, 387.5, 393.1 ps at ff (the narrow p+800 tap, ctrim_range.md) | coarsesteps in conv's trim search |
-| Trim search | tt: trim 10, ctrim 5, coarse step 419.8 ps for a SAR LSB of 26.19 ps; ss: trim 12, ctrim 2, 422.1 ps for 26.45 ps; ff: trim 9, ctrim 6, 435.1 ps for 27.06 ps | conv |
-| Comparator decision, 10 / 1 / 0.15 ps input | 81, 140, 189 ps at tt; 147, 233, 305 ps at ss; 58, 99, 132 ps at ff in the SAR core (the NAND2 latch of the last cut took 134, 223, 330 ps at tt); the middle flash comparator, read at its outputs, 121, 173, 226 ps at tt and 201, 277, 352 ps at ss | sar_timing and flash_timing, signoff sim and hand runs |
-| Leg margin of decision 1, 10 / 1 / 0.15 ps | 160, 102, 52 ps at tt; 241, 156, 84 ps at ss; 115, 74, 40 ps at ff | sar_timing, signoff sim at each corner |
-| SAR core, later residue edge to done | 1.49 ns at tt, 2.25 ns at ss, 1.10 ns at ff (residue 100 ps) | sar_timing, signoff sim at each corner |
-| Residue mux margin, 0.15 ps from each threshold | 34.7, 101.9, 32.0, 34.5 ps at tt, 67.1, 157.2, 64.1, 66.6 ps at ss and 22.1, 64.9, 19.4, 22.6 ps at ff (bins 3, 2, 1, 0; the later selecting comparator output ahead of its delayed tap) | flash_timing, hand runs at tt and ss, signoff sim at ff |
-| SDT cell jitter (estimate from .noise) | 0.84, 0.77, 0.96 ps at tt, ss, ff for the SAR's slow stage-1 cell; 0.29 to 0.31 ps with every leg on; 2.7, 2.6, 2.9 ps for the coarse p+800 tap (doc/notes/jitter_estimate.md) | sdt_noise, signoff sim at each corner |
-| done and capture clock after the edge, sine | latest done 4.08 ns, capture margin 0.57 ns and arm margin 0.145 ns at tt; 3.57 ns, 1.19 ns and 0.48 ns at ff (budgets 3.3 ns at tt, 3.2 ns at ff, margin 0.35 ns; the arm margin is the first coarse tap after the rise of the TDC reset) | conv |
-| Coarse taps, first to last conversion of the record | +0.01, +0.56, +0.17% at tt; -0.04, +0.61, +0.16% at ff (n+400, p+400, p+800); after a wake release, from the first valid code, within 0.15% at tt and 0.10% at ff | conv, wake |
-| DC check, +0.3 V and -0.3 V | 55 and 9 at tt, 54 and 10 at ff (ideal 56 and 8) | conv |
-| Power at ff | 1.77 mW (1.51 analog with ibias, 0.26 logic) | conv, ff |
-| Missed done (review case S2) | one rst_force pulse, no valid code until it ends, a valid code equal to the one before (46) four periods after the lost conversion; the sampler tracks 4.57 ns after the forced reset | missed_done, tt |
-| Bias block in power-down, with ibias | 5.2 to 5.4 uA; no line moves at release | bias_trim, tt, ss, ff |
+| Power by block at tt | vtc 0.231, sequencer 0.209, coarse 0.118, residue_sel 0.150, sar_core 0.397, sampler 0.027, bias 0.004 and ibias 0.002 mW; the TDC's three blocks 0.665 mW. At ff the TDC takes 0.936 mW of 1.77 | conv, each block on its own supply source |
+| SAR steps, both decision paths | 208.1, 103.8, 52.8, 26.9 ps and 105.3, 53.0, 27.6 ps at tt (SAR LSB 26.38 ps); LSB 26.84 ps at ss and 28.61 ps at ff | conv's trim search (sarsteps deck) |
+| Coarse steps, p and n to e and l | 396.4, 387.3, 391.2 ps at tt, 476.7, 431.4, 436.8 ps at ss, 392.3, 407.0, 412.4 ps at ff, at ctrim 3 (the narrow p+800 tap, ctrim_range.md) | conv's trim search (coarsesteps deck) |
+| Step sigma by device, make contrib | 200 ps step: slow stage-1 cell 8.20, fast cell 3.25, comparator 0.73, bias chain 0.54 ps, rss 8.86 ps; coarse step 1: p+800 tap cell 33.9, p+400 tap cell 15.2, chains and mux about 7, bias chain 2.4 ps, rss 37.9 ps (doc/notes/step_contributions.md) | contrib, tt, this cut |
+| Comparator offset | 1.21 ps; inputs, cross pair and loads 57, 34 and 8% of its variance (tcomp_offset_sources.md) | tcomp_timing, tt, 20 samples |
+| Comparator decision, 10 / 1 / 0.15 ps input | 81, 140, 189 ps at tt; 147, 233, 305 ps at ss; 58, 99, 132 ps at ff in the SAR core | sar_timing, third cut (not run on this cut) |
+| SAR core, later residue edge to done | 1.49 ns at tt, 2.25 ns at ss, 1.10 ns at ff (residue 100 ps) | sar_timing, third cut |
+| SDT stage-1 cell | skew 198.6 ps at tt and 211.4 ps at ss; fixed delay 25.8 and 109.1 ps by the intercept against 1/legs, 223 and 319 ps from the slow side's trip to its output | sdt_cell_timing, signoff sim |
+| Residue mux margin, 0.15 ps from each threshold | 34.7, 101.9, 32.0, 34.5 ps at tt, 67.1, 157.2, 64.1, 66.6 ps at ss and 22.1, 64.9, 19.4, 22.6 ps at ff (bins 3, 2, 1, 0) | flash_timing, third cut |
+| SDT cell jitter (estimate from .noise) | 0.84, 0.77, 0.96 ps at tt, ss, ff for the SAR's slow stage-1 cell; 2.7, 2.6, 2.9 ps for the coarse p+800 tap (doc/notes/jitter_estimate.md) | sdt_noise, third cut |
+| done and capture clock after the edge, sine | latest done 4.12 ns, capture margin 0.53 ns and arm margin 0.143 ns at tt; 3.68 ns, 1.08 ns and 0.50 ns at ff (budgets 3.3 ns at tt, 3.2 ns at ff, margin 0.35 ns) | conv |
+| Coarse taps, first to last conversion of the record | +0.15, +0.55, +0.21% at tt; +0.14, +0.72, +0.29% at ff (n+400, p+400, p+800) | conv |
+| DC check, +0.3 V and -0.3 V | 55 and 10 at tt, 54 and 10 at ff (ideal 56 and 8) | conv |
+| Missed done (review case S2) | one rst_force pulse, no valid code until it ends, a valid code within 1 LSB of the one before four periods after the lost conversion | missed_done, tt |
+| Delay-leg lines | vbn_sdt 0.459, 0.520, 0.394 V and vbn_crs 0.464, 0.523, 0.401 V at tt, ss, ff (ctrim 3); common error about 0.25% (SAR) and 0.6% (coarse) | bias operating points, bias_common_error.md |
 | Control logic, self-checking bench | 0 failures and 0 unknown outputs on the RTL and on its netlist of the kit's cells (115 codes checked each, six forced resets); the planted encoder fault gives 72 failures | logic |
-| Control logic, stock OpenROAD flow | setup slack -0.927 ns at slow and -0.213 ns at fast, all of it from capclk to clk flip-flops in the 0.35 ns of the capture margin (doc/notes/ctrl_capture_transfer.md); hold slack 0.242 and 0.073 ns; 0 routing violations; 56 s on 2 cores | flow |
+| Control logic, stock OpenROAD flow | setup slack -0.927 ns at slow and -0.213 ns at fast, all of it from capclk to clk flip-flops in the 0.35 ns of the capture margin (doc/notes/ctrl_capture_transfer.md); hold slack 0.242 and 0.073 ns; 0 routing violations | flow |
 
-The converter fits its conversions within the period at tt and ff, but its done comes later than the timing budget, by about 0.8 ns at tt and 0.4 ns at ff. The sinks start 0.43 ns after the clock edge where the plan has 0.1 ns, the detector and edge latch take about 0.36 ns, and the SAR core 1.5 ns where the plan has 1.2 ns (doc/notes/tdc_latency.md). At ss done comes 5.23 ns after its edge, so every conversion there is lost; the SAR core alone needs 2.26 ns. Wider SDT legs shortened the SAR core by up to 200 ps at tt but lost its binary weights at ff (sar_cell_current.md); in the coarse taps alone they brought each tap from 190 to 140 ps at tt and kept the coarse steps, on the branch coarse-fast, which conv has not yet run. Power (doc/notes/power_breakdown.md), the step mismatch and CI's running time are the other open items; doc/design_review.rst has the run behind each finding of both reviews.
+The converter fits its conversions within the period at tt and ff, but its done comes later than the timing budget, by about 0.8 ns at tt and 0.5 ns at ff, and at ss every conversion is lost (doc/notes/tdc_latency.md). The step mismatch misses its rows by 1.4 to 15 times. The bias chain is no longer a share of it (0.54 ps of the 200 ps step's 8.86), so what remains is the cells' legs and reading inverters. The plan's matched cells were built and do not work as sized: the legs' channels give the middle node more charge than they conduct in a fall, and the capacitance that cures it costs about three times the power (doc/notes/tdc_sizing.md, three attempts). Power, ss and CI's running time are the other open items; doc/design_review.rst has the run behind each finding of the reviews.
 
 ## Setting up and running
 
-The project needs the `signoff` command, which judges every figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. CI_RUN_SENTENCE ngspice 45 with the Icarus co-simulation library, Icarus Verilog, Yosys with read_slang, OpenROAD and KLayout, OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3.11 with venv must be installed; the Makefile makes its own venv with numpy, scipy and pytest in `build/venv`.
+The project needs the `signoff` command, which judges every figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. The last whole CI run, `bash .ci/run` on a fresh clone of commit 6ab8a1b with an empty HOME and the shared lock beside it, took 48 minutes on this machine's 8 cores (318 CPU-minutes) and ended `SIGNOFF OPEN`: lock and faults passed (both planted faults caught), and every failing row stood in `signoff/pending`. ngspice 45 with the Icarus co-simulation library, Icarus Verilog, Yosys with read_slang, OpenROAD and KLayout, OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3.11 with venv must be installed; the Makefile makes its own venv with numpy, scipy and pytest in `build/venv`.
 
 On a fresh clone, the main job and the tests are:
 

@@ -49,3 +49,20 @@ The whole CI run of this cut took 5990 s on this machine's 8 cores (spec 5609 s,
 ## Fifth cut
 
 The whole CI run of this cut took 4917 s of wall time and 566 CPU-minutes on this machine's 8 cores (spec 4873 s), with one hand simulation beside it for its first 30 minutes. conv and wake at ss still stop at their first forced reset. ngspice's KLU solver ran a 17 ns converter deck only 4% faster than SPARSE (power_breakdown.md), so the solver is not the lever; the cost lies in the device evaluations of about 1300 transistors.
+
+## Sixth cut
+
+The whole CI run of this cut, on a fresh clone of commit 6ab8a1b with an empty HOME, took 2869 s of wall time and 318 CPU-minutes on this machine's 8 cores (spec 2703 s, faults 138 s), against 4917 s for the fifth cut. conv and wake at ss still stop at their first forced reset. Wall time of each bench, from its run folder's first and last files, with everything sharing the 8 cores:
+
+| Bench | Wall time |
+|---|---|
+| conv, tt / ff / ss | 42.1 / 41.8 / 19.4 min |
+| wake, tt / ff / ss | 39.5 / 38.9 / 18.1 min |
+| pdcur, ff | 23.5 min |
+| sarsteps, nominal / each of 20 samples | 1.1 min / 2.5 to 10.6 min |
+| coarsesteps, nominal / each of 20 samples | 0.7 min / 33 to 57 s |
+| tcomp_timing, each of 20 samples | 5 to 6 s |
+| missed_done, tt | 3.1 min |
+| flow, logic | 0.8 min, under a minute |
+
+The step decks now take the delay-leg lines alone, tcomp_timing and coarsesteps search by false position and from the taps' arrival (step_bench_cpu.md), and conv's and wake's trim search shares one result, so the converter benches set the run's length: conv and wake at tt and ff alone are about 160 of the 318 CPU-minutes.
