@@ -40,10 +40,10 @@ Every figure comes from the schematic (no block is drawn yet), nominal unless a 
 | Coarse steps, p and n to e and l | 396.4, 387.3, 391.2 ps at tt, 476.7, 431.4, 436.8 ps at ss, 392.3, 407.0, 412.4 ps at ff, at ctrim 3 (the narrow p+800 tap, ctrim_range.md) | conv's trim search (coarsesteps deck) |
 | Step sigma by device, make contrib | 200 ps step: slow stage-1 cell 8.20, fast cell 3.25, comparator 0.73, bias chain 0.54 ps, rss 8.86 ps; coarse step 1: p+800 tap cell 33.9, p+400 tap cell 15.2, chains and mux about 7, bias chain 2.4 ps, rss 37.9 ps (doc/notes/step_contributions.md) | contrib, tt, this cut |
 | Comparator offset | 1.21 ps; inputs, cross pair and loads 57, 34 and 8% of its variance (tcomp_offset_sources.md) | tcomp_timing, tt, 20 samples |
-| Comparator decision, 10 / 1 / 0.15 ps input | 81, 140, 189 ps at tt; 147, 233, 305 ps at ss; 58, 99, 132 ps at ff in the SAR core | sar_timing, third cut (not run on this cut) |
-| SAR core, later residue edge to done | 1.49 ns at tt, 2.25 ns at ss, 1.10 ns at ff (residue 100 ps) | sar_timing, third cut |
+| Comparator decision, 10 / 1 / 0.15 ps input | 83, 143, 194 ps at tt and 150, 237, 308 ps at ss in the SAR core; the middle flash comparator, read at its outputs, 121, 173, 226 ps at tt, 201, 277, 352 ps at ss and 88, 123, 157 ps at ff | sar_timing and flash_timing, signoff sim, this cut |
+| SAR core, later residue edge to done | 1.50 ns at tt and 2.27 ns at ss (residue 100 ps); leg margin of decision 1 for 10 / 1 / 0.15 ps 158, 99, 47 ps at tt and 239, 153, 82 ps at ss | sar_timing, signoff sim, this cut |
 | SDT stage-1 cell | skew 198.6 ps at tt and 211.4 ps at ss; fixed delay 25.8 and 109.1 ps by the intercept against 1/legs, 223 and 319 ps from the slow side's trip to its output | sdt_cell_timing, signoff sim |
-| Residue mux margin, 0.15 ps from each threshold | 34.7, 101.9, 32.0, 34.5 ps at tt, 67.1, 157.2, 64.1, 66.6 ps at ss and 22.1, 64.9, 19.4, 22.6 ps at ff (bins 3, 2, 1, 0) | flash_timing, third cut |
+| Residue mux margin, 0.15 ps from each threshold | 34.4, 103.2, 32.3, 34.2 ps at tt, 66.6, 160.4, 62.9, 67.9 ps at ss and 21.8, 67.7, 19.1, 22.8 ps at ff (bins 3, 2, 1, 0) | flash_timing, signoff sim, this cut |
 | SDT cell jitter (estimate from .noise) | 0.84, 0.77, 0.96 ps at tt, ss, ff for the SAR's slow stage-1 cell; 2.7, 2.6, 2.9 ps for the coarse p+800 tap (doc/notes/jitter_estimate.md) | sdt_noise, third cut |
 | done and capture clock after the edge, sine | latest done 4.12 ns, capture margin 0.53 ns and arm margin 0.143 ns at tt; 3.68 ns, 1.08 ns and 0.50 ns at ff (budgets 3.3 ns at tt, 3.2 ns at ff, margin 0.35 ns) | conv |
 | Coarse taps, first to last conversion of the record | +0.15, +0.55, +0.21% at tt; +0.14, +0.72, +0.29% at ff (n+400, p+400, p+800) | conv |
