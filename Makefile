@@ -21,6 +21,9 @@ $(VENV)/installed: pyproject.toml
 
 build: $(VENV)/installed ctrl
 
+# the cell-level netlist is written by the venv's python
+build/syn/jontra_ctrl.spice: $(VENV)/installed
+
 typ: build
 	$(SIGNOFF) sim $(CONFIG) conv --corner tt
 

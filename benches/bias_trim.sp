@@ -31,12 +31,12 @@ xcr dcr vcas 0 0 sg13_lv_nmos w=0.15u l=8u
 
 * delay legs: one unit read at 0.45 V on each line, 399 more units as load
 vls dls 0 0.45
-xls dls vbn_sdt 0 0 sg13_lv_nmos w=1u l=4u
-xgs dgs vbn_sdt 0 0 sg13_lv_nmos w=1u l=4u m=399
+xls dls vbn_sdt 0 0 sg13_lv_nmos w=1u l=1u
+xgs dgs vbn_sdt 0 0 sg13_lv_nmos w=1u l=1u m=399
 vgs dgs 0 0.45
 vlc dlc 0 0.45
-xlc dlc vbn_crs 0 0 sg13_lv_nmos w=1u l=4u
-xgc dgc vbn_crs 0 0 sg13_lv_nmos w=1u l=4u m=399
+xlc dlc vbn_crs 0 0 sg13_lv_nmos w=1u l=1u
+xgc dgc vbn_crs 0 0 sg13_lv_nmos w=1u l=1u m=399
 vgc dgc 0 0.45
 
 .control

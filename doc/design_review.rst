@@ -181,7 +181,7 @@ listed here yet. Figures are from the schematic, tt, unless they say otherwise.
      - fatal
      - With 20 samples the SAR steps measured 12.5, 7.4, 5.5 and 5.0 ps, the coarse steps 42.6, 28.5 and 23.6 ps and the comparator 1.21 ps, against 3 ps; the cells were sized for speed.
      - Sizes from the Matching section on paper, checked by a contribution bench (make contrib). The paper sizes do not work as cells: the legs' channels give the middle node more charge than they conduct in a fall, which the plan's tables leave out (tdc_sizing.md). The bias chain, the largest share, is rebuilt; the cells and the comparator stay.
-     - make contrib on the third cut: 13.1 ps for the 200 ps step against 12.5 ps measured, 9.8 ps of it from the bias chain (step_contributions.md). Three recorded attempts at matched cells (tdc_sizing.md); the best coarse line gave 12.0, 10.0 and 13.1 ps at 0.91 mW. This cut, 20 samples at tt: SAR steps 8.76, 8.32, 4.28, 5.62 ps and 7.77, 8.14, 5.52 ps on the second path (contrib 8.86 ps for the 200 ps step), coarse steps 45.5, 28.5, 26.4 ps (contrib 37.9 ps for step 1), comparator 1.21 ps; a wider comparator gave 0.663 ps but is not taken yet (tcomp_offset_sizing.md). Open.
+     - make contrib on the third cut: 13.1 ps for the 200 ps step against 12.5 ps measured, 9.8 ps of it from the bias chain (step_contributions.md). Three recorded attempts at matched cells (tdc_sizing.md); the best coarse line gave 12.0, 10.0 and 13.1 ps at 0.91 mW. The CI run of commit 6ab8a1b (sarsteps, coarsesteps and tcomp_timing, 20 samples at tt, schematic): SAR steps 8.76, 8.32, 4.28, 5.62 ps and 7.77, 8.14, 5.52 ps on the second path (contrib 8.86 ps for the 200 ps step), coarse steps 45.5, 28.5, 26.4 ps (contrib 37.9 ps for step 1), comparator 1.21 ps; a wider comparator gave 0.663 ps but is not taken yet (tcomp_offset_sizing.md). Open.
    * - T2
      - serious
      - At ss the coarse steps spread by 10% because p+800 is one cell of 800 ps skew.

@@ -2,6 +2,8 @@
 
 The Matching section of the architecture closes the TDC at 2.2 ps a step and 0.54 mW from two formulas, one for the legs (sigma = t_fall · gm/I · A_vt / sqrt(W L)) and one for the reading inverter's trip (sigma_trip / slope), with the middle node's capacitance taken as the reading inverter's gate. We worked the sizes cell by cell on the common unit leg (sg13_lv_nmos 1 × 4 µm at about 6 µA, gm/I 5.2 /V at tt), then built the first-stage SAR cell and the coarse cell to those sizes. Neither works as the tables expect, because the tables leave out the charge that the legs' channels take from the middle node. This note gives the paper sizing, the correction and what the measured cells cost, and it is the reason the matching rows stay open in this cut.
 
+Every figure here is from the schematic, at tt and nominal unless a corner or a sample count is given. The attempts' figures come from hand decks of one cell and from coarsesteps run by hand with the line held at 6 µA a unit, as the notes of each attempt say, not from a signoff run.
+
 ## Paper sizing, SAR cells
 
 Slow side falling 1.5 times its step, fast side a third of that, leg sigma 1.115 %/sqrt(N) a unit (delvto, factuo and W), a 0.7 V fall to a 0.5 V trip, 12 fF/µm² of reading-inverter gate plus 8 fF on mid. Energy is C_mid · Vdd² a transition, without crowbar or output gates.
