@@ -55,3 +55,5 @@ The cells of this cut keep the third cut's legs (L 1 um), which the 1/4 um unit'
 | ff | 0.3942 | 0.4009 | 0.4009, 0.4083 |
 
 The ff lines stand 7 mV lower, about 6% less leg current, which the trim search absorbs. make contrib puts the chain's share of the 200 ps step at 0.54 ps, 0.26% (step_contributions.md); by the kit's figures the coarse line carries about 0.6%, since its two 78 um2 stacks sit at the third cut's density in near-weak inversion.
+
+bias_trim with the cells' 1/1 um leg as reader and load (hand runs of the deck at tt and ss, ctrim 3, schematic): no line moves at release; a unit carries 7.00 and 7.31 uA on vbn_sdt and vbn_crs at tt (7.04 and 7.31 at ss); ctrim 0, 3 and 7 give 1.165, 1.045 and 0.883 of the SAR line at tt against 1.167, 1.042 and 0.875 (1.153, 1.038 and 0.880 at ss); the sink current is 58.77 uA at tt and 62.12 uA at ss; the bias block draws 5.35 uA in power-down at tt with ibias. Not run at ff.
