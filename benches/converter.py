@@ -81,10 +81,13 @@ def trims(trim, ctrim):
     return "\n".join(lines) + "\n"
 
 
-def clock():
-    return f"""vclk clk_src 0 pulse(0 {VDD} {FIRST_EDGE - 25e-12:.4e} 50p 50p {PERIOD / 2 - 50e-12:.4e} {PERIOD:.4e})
-rclk clk_src clk 100
-"""
+def clock(buffered=False):
+    """The clk pin from a pulse through 100 ohm, or with buffered through a kit sg13g2_buf_8 on
+    dvdd, as the chip's clock tree drives it."""
+    source = f"vclk clk_src 0 pulse(0 {VDD} {FIRST_EDGE - 25e-12:.4e} 50p 50p {PERIOD / 2 - 50e-12:.4e} {PERIOD:.4e})\n"
+    if buffered:
+        return source + "xclkbuf clk clk_src dvdd 0 sg13g2_buf_8\n"
+    return source + "rclk clk_src clk 100\n"
 
 
 CORE = ("xcore vinp vinn clk pd ibias trim3 trim2 trim1 trim0 ctrim2 ctrim1 ctrim0 pd_a rst_force clk_g capclk "
@@ -230,14 +233,15 @@ WATCH_FROM = 2e-9                       # rst_force is unknown until the logic's
 
 
 def converter_deck(name, inputs, trim, ctrim, stop, waves, measures="", logic=None, ic=None, logic_cells=False,
-                   save=("i(vdd)", "i(vib)"), stop_on_forced_reset=False, by_block=False):
+                   save=("i(vdd)", "i(vib)"), stop_on_forced_reset=False, by_block=False, clock_buffer=False):
     """The whole converter from uic, the bias block at its operating point unless ic is given.
 
     waves maps a file suffix to the nodes written there by wrdata; measures are control lines
     run after the transient, on the waves and on save. With stop_on_forced_reset the run ends
     at the first forced reset, since a lost conversion spoils the record, and prints
     FORCED_RESET; run_converter() turns that into an error. With by_block each block of
-    jontra_core draws from its own zero-volt source (split_core()).
+    jontra_core draws from its own zero-volt source (split_core()). clock_buffer drives
+    clk through a kit buffer (clock()).
     """
     if ic is None:
         ic = bias_ic(trim, ctrim, WORK / name)
@@ -260,7 +264,7 @@ end
 """
     written = "".join(f"wrdata {name}_{suffix}.txt {' '.join(nodes)}\n" for suffix, nodes in waves.items())
     cells = f'.include "{LOGIC}"\n' if logic_cells else ""
-    return (head(f"{name}", logic=True) + cells + supplies(held) + trims(trim, ctrim) + clock() + inputs + core
+    return (head(f"{name}", logic=True) + cells + supplies(held) + trims(trim, ctrim) + clock(clock_buffer) + inputs + core
             + (logic or rtl_logic()) + watch + text + f"""
 .control
 set num_threads=1

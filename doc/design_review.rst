@@ -163,7 +163,7 @@ named with ``signoff sim`` at the corner given.
 Review of the third cut and of the plan's third revision
 --------------------------------------------------------
 
-A reading of the third cut's netlists, benches and CI logs found T1 to T7, and a review of
+A reading of the third cut's netlists, benches and CI logs found T1 to T7 (T8 came later), and a review of
 the plan's third revision (its Matching and Budgets sections) found V1 to V5. T3 to T6, the
 front end's timing, power, ss and CI's time, belong to the converter's next step and are not
 listed here yet. Figures are from the schematic, tt, unless they say otherwise.
@@ -192,6 +192,11 @@ listed here yet. Figures are from the schematic, tt, unless they say otherwise.
      - The design review carried stale figures, and signoff/pending held rows ending in /schematic that name no item of the report.
      - Each entry names its latest run; the /schematic rows are gone.
      - This file and signoff/pending of this cut.
+   * - T8
+     - fatal
+     - At tt, synthesised logic gave wrong codes: clk flip-flops read capclk registers through gates within 0.63 ns.
+     - clk flip-flops read the sequencer's held levels.
+     - pins, tt: 0 of 6 codes wrong (3 before); flow slack +0.094 ns (ctrl_capture_transfer.md).
    * - V1
      - fatal
      - With the Matching table's sizes the cells and comparators need at least 0.70 mW against the TDC's 0.50 mW.

@@ -24,6 +24,10 @@ export PLACE_DENSITY   = 0.35
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
+# capclk, therm and sar come from the sequencer beside the block; a port buffer on them
+# would spend 0.13 ns of the capture margin at the slow corner
+export BUFFER_PORTS_ARGS = -outputs
+
 export MAKE_TRACKS     = $(FLOW_DIR)make_tracks.tcl
 export FASTROUTE_TCL   = $(FLOW_DIR)fastroute.tcl
 

@@ -6,28 +6,23 @@ set clk_period 5.0
 # clk: 200 MHz from the clk pin, 50 ps edges (specification, Ports)
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_transition 0.05 [get_clocks clk]
+set_clock_uncertainty 0.05 [get_clocks clk]
 
-# capclk: the sequencer's capture clock, one rising edge a conversion, at a time that
-# follows done. Its latest edge is taken 0.35 ns before the next clk edge: the floor of
-# the capture_margin row (conv measures 0.57 ns at tt and 1.19 ns at ff). The clk flops
-# that read therm_q, sar_q and done_toggle are timed against that edge.
+# capclk, therm and sar: levels from the sequencer, read by the clk flops. capclk rises
+# at least capture_margin before the next clk edge (the capture_margin row), and therm and
+# sar settle before done, which the sequencer delays by at least 0.25 ns at ss to make
+# capclk (sequencer, "done delayed"). All three hold until capclk falls after the next
+# edge; capture_hold is the earliest change after it, against 1.006 ns at tt and 0.722 ns
+# at ff (pins, capture_hold_ns, signoff sim at each corner). Times are from clk_g, the
+# block's clk pin.
 set capture_margin 0.35
-create_clock -name capclk -period $clk_period \
-  -waveform [list [expr {$clk_period - $capture_margin}] [expr {$clk_period + 0.45}]] \
-  [get_ports capclk]
-set_clock_transition 0.1 [get_clocks capclk]
-set_clock_uncertainty 0.05 [all_clocks]
-
-# therm and sar come from the sequencer's decision latches, transparent while capclk is low.
-# They settle before done, which the sequencer delays by at least 0.25 ns at ss to make
-# capclk (sequencer, "done delayed"), and they hold until capclk falls about 0.45 ns after
-# the next clk edge, itself at least 0.35 ns after capclk rises (sequencer, "capture
-# clock"). Taken here: settled 0.2 ns before capclk rises, and held 0.5 ns after it.
-# The settling is written against the previous capclk edge, a period earlier.
-set tdc_inputs [get_ports {therm[*] sar[*]}]
-set_input_delay -clock capclk -max [expr {$clk_period - 0.2}] $tdc_inputs
-set_input_delay -clock capclk -min 0.5 $tdc_inputs
-set_driving_cell -lib_cell sg13g2_inv_1 -pin Y $tdc_inputs
+set capture_hold 0.5
+set data_lead [expr {$capture_margin + 0.25}]
+set capture_inputs [get_ports {capclk therm[*] sar[*]}]
+set_input_delay -clock clk -max [expr {$clk_period - $capture_margin}] [get_ports capclk]
+set_input_delay -clock clk -max [expr {$clk_period - $data_lead}] [get_ports {therm[*] sar[*]}]
+set_input_delay -clock clk -min $capture_hold $capture_inputs
+set_driving_cell -lib_cell sg13g2_inv_1 -pin Y $capture_inputs
 
 # rst_n and pd are asynchronous. Each clears the flops at once, and at their release
 # every flop but the synchroniser's first stage has its reset value at its D input.

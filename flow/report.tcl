@@ -20,10 +20,11 @@ foreach corner {slow fast} {
   puts [format "hold_slack_%s_ns = %.3f" $corner $h]
   lappend setup $s
   lappend hold $h
-  # the capclk flops into the clk flops, and the capture margin (the SDC's) that this corner needs
-  set path [lindex [find_timing_paths -from [get_clocks capclk] -to [get_clocks clk] -path_delay max -scenes $corner] 0]
-  set c [get_property $path slack]
+  # from the capture inputs into the clk flops, and the capture margin (the SDC's) that this corner needs
+  set c [get_property [lindex [find_timing_paths -from [get_ports capclk] -path_delay max -scenes $corner] 0] slack]
+  set d [get_property [lindex [find_timing_paths -from [get_ports {therm[*] sar[*]}] -path_delay max -scenes $corner] 0] slack]
   puts [format "capture_slack_%s_ns = %.3f" $corner $c]
+  puts [format "tdc_data_slack_%s_ns = %.3f" $corner $d]
   puts [format "capture_margin_needed_%s_ns = %.3f" $corner [expr {$::capture_margin - $c}]]
   report_checks -scenes $corner -path_delay max -format full_clock_expanded -digits 3
   report_checks -scenes $corner -path_delay min -format full_clock_expanded -digits 3

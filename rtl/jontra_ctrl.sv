@@ -1,11 +1,13 @@
 `timescale 1ns/1ps
 
-// Conversion control of the converter. The thermometer and the SAR decisions
-// are captured on the rising edge of capclk, and the next clk edge loads
-// code = 16 * bin + fine and raises valid. We keep our own record of whether
-// the analog clock gate let the last clk edge start a conversion, and one that
-// ends without a capclk edge raises rst_force for one period. The pd pin sets
-// pd_a at once, and its release reaches pd_a through two flip-flops.
+// Conversion control of the converter. At each clk edge the flip-flops read
+// capclk, therm and sar as levels: the sequencer's capture clock and the decision
+// latches under it hold from the capture until after the next clk_g edge (pins
+// prints how long). A high capclk puts out code = 16 * bin + fine and raises
+// valid. We keep our own record of whether the analog clock gate let the last
+// clk edge start a conversion, and one that ends without capclk raises
+// rst_force for one period. The pd pin sets pd_a at once, and its release
+// reaches pd_a through two flip-flops.
 
 module jontra_ctrl (
   input  logic       clk,
@@ -22,14 +24,13 @@ module jontra_ctrl (
 
   logic       clear_n;
   logic       pd_meta;
-  logic [2:0] therm_q;
-  logic [3:0] sar_q;
-  logic       done_toggle;
-  logic       done_seen_toggle;
-  logic       done_seen;
+  logic       gate_open;
   logic       started;
   logic       missing_done;
   logic [1:0] bin;
+  logic [5:0] fresh;
+  logic [5:0] held;
+  logic       loaded;
 
   // Reset and power-down share one asynchronous clear. The clock is stopped
   // while pd is high, so the clk-domain state must be cleared without it.
@@ -49,54 +50,46 @@ module jontra_ctrl (
     end
   end
 
-  // Capture on capclk
-  always_ff @(posedge capclk or negedge rst_n) begin
-    if (!rst_n) begin
-      therm_q     <= '0;
-      sar_q       <= '0;
-      done_toggle <= 1'b0;
-    end else begin
-      therm_q     <= therm;
-      sar_q       <= sar;
-      done_toggle <= ~done_toggle;
-    end
-  end
-
-  // done_toggle, therm_q and sar_q are sampled by clk without a synchroniser.
-  // The capclk edge comes at least 0.5 ns before the next clk edge, which
-  // covers clock-to-output, the compare and the set-up time of the clk flops.
-  assign done_seen = done_toggle ^ done_seen_toggle;
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) done_seen_toggle <= 1'b0;
-    else        done_seen_toggle <= done_toggle;
-  end
-
   // Conversion record
   // The analog gate passes a clk edge when pd_a and rst_force were both low
   // before it. An edge that also raises rst_force starts a conversion that
   // is aborted at once, so it is not counted, which keeps the forced reset
   // to one period and masks the check in the tracking period after it.
-  assign missing_done = started & ~done_seen;
+  // started is taken from flip-flops, so that capclk meets one gate.
+  assign started      = gate_open & ~rst_force;
+  assign missing_done = started & ~capclk;
 
   always_ff @(posedge clk or negedge clear_n) begin
     if (!clear_n) begin
-      started   <= 1'b0;
+      gate_open <= 1'b0;
       rst_force <= 1'b0;
       valid     <= 1'b0;
     end else begin
-      started   <= ~(pd_a | rst_force | missing_done);
+      gate_open <= ~(pd_a | rst_force);
       rst_force <= missing_done;
-      valid     <= started & done_seen;
+      valid     <= started & capclk;
     end
   end
 
   // Encoder
-  assign bin = 2'(therm_q[2]) + 2'(therm_q[1]) + 2'(therm_q[0]);
+  // capclk meets no multiplexer ahead of a flip-flop, so the code register
+  // loads at every edge and a multiplexer after it keeps the last captured code
+  // when the edge captured none; code is that multiplexer's output. loaded,
+  // unlike valid, is kept through power-down, and code with it.
+  assign bin = 2'(therm[2]) + 2'(therm[1]) + 2'(therm[0]);
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)                     code <= '0;
-    else if (started && done_seen)  code <= {bin, sar_q};
+    if (!rst_n) begin
+      fresh  <= '0;
+      held   <= '0;
+      loaded <= 1'b0;
+    end else begin
+      fresh  <= {bin, sar};
+      held   <= code;
+      loaded <= started & capclk;
+    end
   end
+
+  assign code = loaded ? fresh : held;
 
 endmodule

@@ -1,8 +1,9 @@
 * conversion sequencer: clock gates, reset pulse, hold latch, ramp, capture clock, decision latches
 * Each gated clock edge resets the edge latches and the TDC for about 0.15 ns, so a late or
 * missing done never stops the next conversion. The capture clock is done delayed; it and
-* the decision latches under it hold therm and sar until 0.5 ns after the next edge, well
-* past the TDC reset and the logic's clock tree.
+* the decision latches under it hold therm and sar until about 1.0 ns after the next gated
+* edge at tt and 0.7 ns at ff (pins), past the TDC reset and the logic's clock tree, where
+* jontra_ctrl reads them as levels.
 .subckt sequencer clk pd pd_a rst_force p n done t2 t1 t0 s3 s2 s1 s0
 + clk_g trk ramp rst_e clamp rstb_c rstb capclk therm2 therm1 therm0 sar3 sar2 sar1 sar0 vdd vss
 
@@ -106,9 +107,9 @@ xpd3 dd4 dd1 dd2 vdd sg13_lv_pmos w=1u l=0.13u         ; capture clock only whil
 xnd2 dd4 dd1 vss vss sg13_lv_nmos w=0.3u l=0.13u       ; one left over from a conversion that the edge
 xnd3 dd4 clk vss vss sg13_lv_nmos w=0.3u l=0.13u       ; cut short cannot capture the next one
 
-* capture clock: NOR latch set by the delayed done, cleared by a short pulse about 0.45 ns
-* after the next gated clock edge (or by safe), so it and the decision latches under it
-* hold past the TDC reset and the logic's clock tree
+* capture clock: NOR latch set by the delayed done, cleared by a short pulse after the next
+* gated clock edge (or by safe), so it and the decision latches under it hold past the TDC
+* reset and the logic's clock tree
 xpu6 cu4 cu3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xnu6 cu4 cu3 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xpu7 cu5 cu4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u

@@ -1,9 +1,11 @@
-# Capture clock too late for the clk flip-flops at the slow Liberty
+# Capture clock too late for the clk flip-flops
 
-The first run of the flow (flow bench: the stock OpenROAD flow with the slow 1.08 V 125 °C and fast 1.32 V −40 °C Liberty, 5% derate, timed on the routed block with its own parasitics) met hold (+0.073 ns, fast) and routed with no violation, but missed setup by 0.927 ns at the slow corner and 0.213 ns at the fast one. Every failing path starts at a capclk flip-flop and ends at a clk flip-flop: done_toggle through the done compare and the code enable, and therm_q and sar_q through the encoder.
+jontra_ctrl first registered therm and sar on capclk, with a toggle for each capture, and the clk flip-flops read those registers through the toggle compare, the code enable and the encoder. The RTL counted on the 0.5 ns that capclk leaves before the next clk edge.
 
-The SDC puts the capture clock's latest edge 0.35 ns before the next clk edge, the floor of the capture_margin row. A flip-flop to flip-flop transfer in that window cannot close at the slow corner with no logic at all: clock to output is 0.31 ns, set-up 0.19 ns and uncertainty 0.05 ns, against 0.35 ns and a clk tree about 0.02 ns faster than the capclk tree. The path as built takes 1.02 ns from the capclk pin to the D input. The capture margins that the routed block needs are 1.28 ns at the slow corner and 0.56 ns at the fast one (capture_margin_needed_slow_ns and _fast_ns); conv measures 0.57 ns at tt and 1.19 ns at ff. The comment in the RTL assumed 0.5 ns, enough for the typical cells only.
+The flow (stock OpenROAD flow, slow 1.08 V 125 °C and fast 1.32 V −40 °C Liberty, 5% derate, routed) missed setup by 0.927 ns at slow and 0.213 ns at fast on those paths. conv and wake did not see it at tt, because they co-simulate the RTL with 10 ps delays. With the synthesised netlist on the kit's cells in the converter at tt (pins: clk through a kit sg13g2_buf_8, inputs through 50 ohm, six DC levels), three of six codes came out wrong at the pins with valid low: core 61, 4, 54, 10, 31, 47 against pins 61, 13, 54, 6, 31, 15. capclk rose up to 4.38 ns after clk_g, 0.63 ns before the next edge, too little for that path on the kit's typical cells.
 
-Not fixed yet: the SDC keeps the conservative 0.35 ns, and the row stays open. Two fixes stand out. The sequencer's decision latches already hold therm and sar, and its capture clock stays high, until about 0.45 ns after the next clk edge, so the clk flip-flops can sample those levels directly, which turns the 0.35 ns transfer into a set-up window of at least 0.55 ns before the edge and a hold of about 0.45 ns after it, with only the encoder and the enable between pin and flip-flop. Or the sequencer raises the capture clock at least 1.3 ns before the edge, which costs the TDC that much of its period. Either changes what conv and wake simulate through d_cosim, so both need their runs again.
+Cause: a transfer from one clock to the other through logic, in a window that the TDC's late done leaves at 0.5 to 0.8 ns at tt.
 
-The first fix was tried through the same flow on a copy of the RTL that is not committed: capclk read as a level by the clk flip-flops, therm and sar settled 0.55 ns before the edge and capclk 0.35 ns before it, all three held 0.45 ns after it. With the code register loaded when started and capclk are both high, as now, setup slack was -0.296 ns at slow (capclk through the enable to the code multiplexers) and +0.059 ns at fast. With code loaded whenever started is high, so that a lost conversion loads the TDC's reset code while valid stays low, it was -0.108 ns at slow (therm through the encoder) and +0.200 ns at fast; hold and routing stayed clean in both. The remaining 0.11 ns would need the thermometer's own arrival, which comes from the flash decision well before done but is not measured yet; conv measures only done and the capture clock.
+Fix: the capclk flip-flops are gone. The clk flip-flops read capclk, therm and sar as levels, which the sequencer's latches hold from the capture until 1.006 ns after the next clk_g edge at tt and 0.722 ns at ff (pins, capture_hold_ns). capclk meets one gate before a flip-flop: started is an AND of two flip-flops, and the code register loads every edge while a multiplexer after it keeps the last captured code. Two cuts on the way missed at slow: capclk as the code register's enable (−0.203 ns, through the port buffer, a buffer and the multiplexer) and started as a flip-flop behind two gates (−0.001 ns). The flow now leaves the inputs without port buffers, which saved 0.13 ns at slow.
+
+After the fix (this commit's RTL; pins by signoff sim, flow by flow/run.sh): pins gives 0 wrong codes at tt and at ff, and its codes match the core's (61, 4, 54, 10, 31, 47 at tt). The flow meets setup by 0.094 ns at slow and 0.230 ns at fast, and hold by 0.212 and 0.075 ns, with 0 routing violations; the routed block needs a capture margin of 0.256 ns at slow and 0.120 ns at fast, under the capture_margin row's 0.35 ns.
