@@ -105,6 +105,9 @@ rn sn vinn 100
 
 # logic power: the synthesised netlist on the kit's cells, fed the record's own activity
 
+CAPTURE_HOLD = 1.0e-9                         # capclk's fall after the next edge at tt (pins)
+
+
 def logic_power(codes, captures):
     """A conversion with no capture clock (None) leaves the logic's inputs still."""
     clk, cap = [(0.0, 0.0)], [(0.0, 0.0)]
@@ -122,9 +125,10 @@ def logic_power(codes, captures):
             for name, bit in levels.items():
                 data[name] += [(settle, data[name][-1][1]), (settle + 50e-12, DVDD * bit)]
             rise = start + captures[k]
-            cap += [(rise - 25e-12, 0), (rise + 25e-12, DVDD), (edge(k + 1) + 75e-12, DVDD), (edge(k + 1) + 125e-12, 0)]
+            clear = edge(k + 1) + CAPTURE_HOLD
+            cap += [(rise - 25e-12, 0), (rise + 25e-12, DVDD), (clear - 25e-12, DVDD), (clear + 25e-12, 0)]
             for name in data:
-                data[name] += [(edge(k + 1) + 0.2e-9, data[name][-1][1]), (edge(k + 1) + 0.25e-9, 0.0)]
+                data[name] += [(clear + 0.2e-9, data[name][-1][1]), (clear + 0.25e-9, 0.0)]
     stop = edge(edges)
     lines = [f"vdvdd dvdd 0 {DVDD}", "vrst rst_n 0 pwl(0 0 1n 0 1.05n {0})".format(DVDD), "vpd pd 0 0"]
     for name, points in (("clk", clk), ("capclk", cap), *data.items()):

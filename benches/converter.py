@@ -138,7 +138,9 @@ def rtl_logic(pd="0"):
     """jontra_ctrl as RTL in Icarus; a kit cell carries each output to the core or its load.
 
     rst_n falls after time zero, because the co-simulation sets every input low
-    before the Verilog waits, so a reset held from the start is never seen.
+    before the Verilog waits, so a reset held from the start is never seen. ngspice
+    lowercases the model line, the path in sim_args too, so the deck names the RTL
+    by the link that converter_deck() puts in the run's folder.
     """
     return RESET + f"""vpd pd_src 0 {pd}
 rpd pd_src pd 100
@@ -147,7 +149,7 @@ abridge_in [clk_g rst_n pd capclk therm2 therm1 therm0 sar3 sar2 sar1 sar0]
 .model bridge_in adc_bridge in_low={DVDD / 2} in_high={DVDD / 2} rise_delay=10p fall_delay=10p
 actrl [clk_d rst_n_d pd_d capclk_d therm2_d therm1_d therm0_d sar3_d sar2_d sar1_d sar0_d]
 + [code5_d code4_d code3_d code2_d code1_d code0_d valid_d pd_a_d rst_force_d] jontra_ctrl_rtl
-.model jontra_ctrl_rtl d_cosim simulation="ivlng" sim_args=["{VVP}"] delay=10p
+.model jontra_ctrl_rtl d_cosim simulation="ivlng" sim_args=["{VVP.name}"] delay=10p
 abridge_out [code5_d code4_d code3_d code2_d code1_d code0_d valid_d pd_a_d rst_force_d]
 + [code5_b code4_b code3_b code2_b code1_b code0_b valid_b pd_a_b rst_force_b] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={DVDD} out_undef={DVDD / 2} t_rise=50p t_fall=50p
@@ -241,10 +243,15 @@ def converter_deck(name, inputs, trim, ctrim, stop, waves, measures="", logic=No
     at the first forced reset, since a lost conversion spoils the record, and prints
     FORCED_RESET; run_converter() turns that into an error. With by_block each block of
     jontra_core draws from its own zero-volt source (split_core()). clock_buffer drives
-    clk through a kit buffer (clock()).
+    clk through a kit buffer (clock()). The deck is for WORK / name, where the RTL is linked.
     """
+    folder = WORK / name
+    folder.mkdir(parents=True, exist_ok=True)
+    link = folder / VVP.name
+    if not link.is_symlink():
+        link.symlink_to(VVP)
     if ic is None:
-        ic = bias_ic(trim, ctrim, WORK / name)
+        ic = bias_ic(trim, ctrim, folder)
     text, held = ic
     saved = {node for nodes in waves.values() for node in nodes} | set(save)
     core = CORE
