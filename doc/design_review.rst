@@ -70,7 +70,7 @@ has not been made says so. Figures come from the schematic unless they say other
      - serious
      - conv's power from a run with RTL logic leaves out the logic's 0.1 mW.
      - conv runs the synthesised jontra_ctrl on the kit's cells with the record's own clock and code activity and adds its dvdd power.
-     - conv prints power_analog_mw and power_logic_mw apart, and now each block's power from its own zero-volt supply source. CI run of commit 4941ecd at tt: 1.33 mW, 1.14 analog with ibias and 0.19 logic.
+     - conv prints power_analog_mw and power_logic_mw apart, and now each block's power from its own zero-volt supply source. CI run of commit c7afe43 at tt: 1.29 mW, 1.14 analog with ibias and 0.15 logic.
    * - R12
      - minor
      - Nothing checked that a 10 ps time step resolves 1 ps.
@@ -221,4 +221,4 @@ listed here yet. Figures are from the schematic, tt, unless they say otherwise.
      - serious
      - At 10 s a simulated ns CI needs at least 324 CPU-minutes.
      - conv at about 4 s a simulated ns; the step benches at 1.2, 0.8 and 0.2 CPU-minutes a sample.
-     - tcomp_timing now 0.14 CPU-minutes a sample, coarsesteps about 0.9, sarsteps 2 to 3 (step_bench_cpu.md). The whole CI run of commit 6ab8a1b took 48 minutes on 8 cores and 318 CPU-minutes, against 82 minutes for the fifth cut; conv and wake at tt and ff are about half of it, at about 10 s of CPU a simulated ns as before (bench_cpu.md). Open.
+     - tcomp_timing now 0.14 CPU-minutes a sample, coarsesteps about 0.9, sarsteps 2 to 3 (step_bench_cpu.md). The whole CI run of commit 6ab8a1b took 48 minutes on 8 cores and 318 CPU-minutes, against 82 minutes for the fifth cut, and that of commit c7afe43 69 minutes, with conv at 53 and wake at 49 minutes of wall time at tt and ff (bench_cpu.md). Open.

@@ -20,22 +20,22 @@ Jontra is a 6-bit, 200 MS/s two-step time-domain ADC in IHP SG13G2, built from 1
 
 ## Results
 
-Every figure comes from the schematic (no block is drawn yet), nominal unless a sample count is given, from the whole `signoff run` of commit 6ab8a1b on a clean clone (CI's command; its time is under Setting up and running) unless the run says otherwise; `signoff run signoff/jontra.toml` remakes them all, and `signoff/pending` lists what is not met.
+Every figure comes from the schematic (no block is drawn yet), nominal unless a sample count is given, from the whole `signoff run` of commit c7afe43 on a clean clone (CI's command; its time is under Setting up and running) unless the run says otherwise; `signoff run signoff/jontra.toml` remakes them all, and `signoff/pending` lists what is not met.
 
 | Row of the specification | Limit | Figure now | Run |
 |---|---|---|---|
 | SNDR at typical | at least 33 dB | 33.61 dB (trim 10, ctrim 5; HD3 -43.7 dBc, SFDR 41.9 dB) | conv, tt |
 | SNDR at every corner | at least 31 dB | 33.61 dB at tt, 33.35 dB at ff (trim 8, ctrim 6; HD3 -43.0 dBc, SFDR 43.0 dB); at ss the trim search finds trim 11 and ctrim 2, but done comes after the next edge, so conv stops at the first forced reset | conv |
-| Power at typical | at most 1 mW | 1.33 mW (1.14 analog with ibias, 0.19 logic) | conv, tt |
+| Power at typical | at most 1 mW | 1.29 mW (1.14 analog with ibias, 0.15 logic) | conv, tt |
 | Wake-up | at most 50 ns | 17.4 ns at tt and at ff (settled code 47); at ss the reference run loses its done, as conv does | wake |
-| Power-down current at ff | at most 10 uA | 9.22 uA | pdcur, ff |
+| Power-down current at ff | at most 10 uA | 9.13 uA | pdcur, ff |
 | SDT step mismatch, extracted | sigma at most 3 ps | core not drawn; on the schematic 8.76, 8.32, 4.28, 5.62 ps (200, 100, 50, 25 ps steps), 7.77, 8.14, 5.52 ps on the second path | sarsteps, tt, 20 samples |
 | Coarse step mismatch | sigma at most 3 ps | 45.5, 28.5, 26.4 ps | coarsesteps, tt, 20 samples |
 | DNL, INL from the model | 0.5, 0.75 LSB | model not built | model |
 
 | Block figure | Value | Run |
 |---|---|---|
-| Power by block at tt | vtc 0.231, sequencer 0.209, coarse 0.118, residue_sel 0.150, sar_core 0.397, sampler 0.027, bias 0.004 and ibias 0.002 mW; the TDC's three blocks 0.665 mW. At ff the TDC takes 0.936 mW of 1.77 | conv, each block on its own supply source |
+| Power by block at tt | vtc 0.231, sequencer 0.209, coarse 0.118, residue_sel 0.150, sar_core 0.397, sampler 0.027, bias 0.004 and ibias 0.002 mW; the TDC's three blocks 0.665 mW. At ff the TDC takes 0.936 mW of 1.70 | conv, each block on its own supply source |
 | SAR steps, both decision paths | 208.1, 103.8, 52.8, 26.9 ps and 105.3, 53.0, 27.6 ps at tt (SAR LSB 26.38 ps); LSB 26.84 ps at ss and 28.61 ps at ff | conv's trim search (sarsteps deck) |
 | Coarse steps, p and n to e and l | 396.4, 387.3, 391.2 ps at tt, 476.7, 431.4, 436.8 ps at ss, 392.3, 407.0, 412.4 ps at ff, at ctrim 3 (the narrow p+800 tap, ctrim_range.md) | conv's trim search (coarsesteps deck) |
 | Step sigma by device, make contrib | 200 ps step: slow stage-1 cell 8.20, fast cell 3.25, comparator 0.73, bias chain 0.54 ps, rss 8.86 ps; coarse step 1: p+800 tap cell 33.9, p+400 tap cell 15.2, chains and mux about 7, bias chain 2.4 ps, rss 37.9 ps (doc/notes/step_contributions.md) | contrib, tt, this cut |
@@ -58,7 +58,7 @@ The converter fits its conversions within the period at tt and ff, but its done 
 
 ## Setting up and running
 
-The project needs the `signoff` command, which judges every figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. The last whole CI run, `bash .ci/run` on a fresh clone of commit 6ab8a1b with an empty HOME and the shared lock beside it, took 48 minutes on this machine's 8 cores (318 CPU-minutes) and ended `SIGNOFF OPEN`: lock and faults passed (both planted faults caught), and every failing row stood in `signoff/pending`. ngspice 45 with the Icarus co-simulation library, Icarus Verilog, Yosys with read_slang, OpenROAD and KLayout, OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3.11 with venv must be installed; the Makefile makes its own venv with numpy, scipy and pytest in `build/venv`.
+The project needs the `signoff` command, which judges every figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. The last whole CI run, `bash .ci/run` on a fresh clone of commit c7afe43 with an empty HOME and the shared lock beside it, took 69 minutes on this machine's 8 cores (its CPU time was not counted) and ended `SIGNOFF OPEN`: lock and faults passed (both planted faults caught), and every failing row stood in `signoff/pending`. ngspice 45 with the Icarus co-simulation library, Icarus Verilog, Yosys with read_slang, OpenROAD and KLayout, OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3.11 with venv must be installed; the Makefile makes its own venv with numpy, scipy and pytest in `build/venv`.
 
 On a fresh clone, the main job and the tests are:
 
