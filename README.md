@@ -51,7 +51,7 @@ Every figure comes from the schematic (no block is drawn yet), nominal unless a 
 | Missed done (review case S2) | one rst_force pulse, no valid code until it ends, a valid code within 1 LSB of the one before four periods after the lost conversion | missed_done, tt |
 | Delay-leg lines | vbn_sdt 0.459, 0.520, 0.394 V and vbn_crs 0.464, 0.523, 0.401 V at tt, ss, ff (ctrim 3); common error about 0.25% (SAR) and 0.6% (coarse) | bias operating points, bias_common_error.md |
 | Control logic, self-checking bench | 0 failures and 0 unknown outputs on the RTL and on its netlist of the kit's cells (115 codes checked each, six forced resets); the planted encoder fault gives 72 failures | logic |
-| Codes at the pins, jontra_ctrl on the kit's cells | 0 of 6 DC codes differ from the core's own therm and sar at tt (61, 4, 54, 10, 31, 47); capclk 0.632 ns before the next clk_g edge, therm and sar settled 3.14 and 0.89 ns before it, all three held 1.006 ns after it | pins, tt |
+| Codes at the pins, jontra_ctrl on the kit's cells | 0 of 6 DC codes differ from the core's own therm and sar at tt (61, 4, 54, 10, 31, 47); capclk 0.632 ns before the next clk_g edge, therm and sar settled 3.14 and 0.89 ns before it, all three held at least 1.006 ns after it | pins, tt |
 | Control logic, stock OpenROAD flow | setup slack 0.094 ns at slow and 0.230 ns at fast, hold slack 0.212 and 0.075 ns, 0 routing violations; the routed block needs a capture margin of 0.256 ns at slow and 0.120 ns at fast (doc/notes/ctrl_capture_transfer.md) | flow |
 
 The converter fits its conversions within the period at tt and ff, but its done comes later than the timing budget, by about 0.8 ns at tt and 0.5 ns at ff, and at ss every conversion is lost (doc/notes/tdc_latency.md). The step mismatch misses its rows by 1.4 to 15 times. The bias chain is no longer a share of it (0.54 ps of the 200 ps step's 8.86), so what remains is the cells' legs and reading inverters. The plan's matched cells were built and do not work as sized: the legs' channels give the middle node more charge than they conduct in a fall, and the capacitance that cures it costs about three times the power (doc/notes/tdc_sizing.md, three attempts). Power, ss and CI's running time are the other open items; doc/design_review.rst has the run behind each finding of the reviews.
