@@ -24,7 +24,7 @@ Every figure comes from the schematic (no block is drawn yet), nominal unless a 
 
 | Row of the specification | Limit | Figure now | Run |
 |---|---|---|---|
-| SNDR at typical | at least 33 dB | 33.61 dB (trim 10, ctrim 5; HD3 -43.7 dBc, SFDR 41.9 dB) | conv, tt |
+| SNDR at typical | at least 33 dB | 33.61 dB (trim 10, ctrim 5; HD3 -43.7 dBc, SFDR 41.9 dB) on four restarted runs of 16 conversions; a continuous record of 64 falls short at ff and tt and is not yet a bench (signoff/pending) | conv, tt |
 | SNDR at every corner | at least 31 dB | 33.61 dB at tt, 33.35 dB at ff (trim 8, ctrim 6; HD3 -43.0 dBc, SFDR 43.0 dB); at ss the trim search finds trim 11 and ctrim 2, but done comes after the next edge, so conv stops at the first forced reset | conv |
 | Power at typical | at most 1 mW | 1.29 mW (1.14 analog with ibias, 0.15 logic) | conv, tt |
 | Wake-up | at most 50 ns | 17.4 ns at tt and at ff (settled code 47); at ss the reference run loses its done, as conv does | wake |

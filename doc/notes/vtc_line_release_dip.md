@@ -1,6 +1,6 @@
 # The ramp line dips when the safe state ends
 
-Issue 23 reads the rise of vbn_ramp in a continuous record as kicks that the line integrates. A converter deck at tt (trim 10, ctrim 5, +0.3 V DC, RTL logic, edges 0 to 31, run by hand outside CI with converter_deck() of commit 9e3bf30) shows that most of it comes from one step at the start.
+Issue 23 reads the rise of vbn_ramp in a continuous record as kicks that the line integrates. A converter deck at tt on the schematic (trim 10, ctrim 5, +0.3 V DC, RTL logic, edges 0 to 31, run by hand outside CI with converter_deck() of commit 9e3bf30) shows that most of it comes from one step at the start.
 
 | Time | vbn_ramp | vcas |
 |---|---|---|
