@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# conv: trim search, then the coherent 64-point sine on the whole converter
+# conv: trim search, then the coherent 64-point sine on the whole converter, one run from its start
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -22,16 +22,16 @@ FS = 1 / PERIOD
 N = 64
 CYCLES = 31
 FIN = CYCLES * FS / N
-SEGMENTS = 4
 WARMUP = 1
-PER_SEGMENT = N // SEGMENTS
 AMPLITUDE = 0.4 * 10 ** (-0.5 / 20)           # differential peak, -0.5 dBFS
+LINES = ["v(xcore.vbn_ramp)", "v(xcore.vcas)"]
+LOGIC_RUNS = 4                                # the logic power record in pieces, run at once
 
 
-def sine_inputs(segment):
-    """Sample PER_SEGMENT * segment + m is taken at edge FIRST_CONVERSION + WARMUP + m."""
+def sine_inputs():
+    """Sample m is taken at edge FIRST_CONVERSION + WARMUP + m."""
     first = edge(FIRST_CONVERSION + WARMUP)
-    phase = (360.0 * FIN * (segment * PER_SEGMENT * PERIOD - first)) % 360.0
+    phase = (-360.0 * FIN * first) % 360.0
     half = AMPLITUDE / 2
     return f"""vip sp 0 sin({VCM} {half:.6f} {FIN:.6e} 0 0 {phase:.6f})
 vin sn 0 sin({VCM} {-half:.6f} {FIN:.6e} 0 0 {phase:.6f})
@@ -67,15 +67,23 @@ def arm_margins(folder, name, edges):
     return found
 
 
-def segment(index, trim, ctrim):
-    name = f"segment{index}"
+def line_changes(folder, name, first, last):
+    """vbn_ramp and vcas at the edge of the last conversion minus at the first, in mV."""
+    waves = records.read_wrdata(folder / f"{name}_lines.txt")
+    return [(np.interp(last, waves.time, waves.values[:, column]) - np.interp(first, waves.time, waves.values[:, column])) * 1e3
+            for column in range(len(LINES))]
+
+
+def sine_record(trim, ctrim):
+    """The whole record as one run from the start, as the converter runs after a wake."""
+    name = "record"
     first_edge = FIRST_CONVERSION + WARMUP
-    edges = range(first_edge, first_edge + PER_SEGMENT)
-    first, last = edge(first_edge), edge(first_edge + PER_SEGMENT)
+    edges = range(first_edge, first_edge + N)
+    first, last = edge(first_edge), edge(first_edge + N)
     # the last code is out half a period after the edge that follows its conversion
     stop = edge(edges[-1] + 1) + PERIOD / 2 + 0.2e-9
-    waves = {"codes": CODE_WAVES, "timing": TIMING_WAVES, "taps": TAP_WAVES}
-    log = run_converter(converter_deck(name, sine_inputs(index), trim, ctrim, stop, waves,
+    waves = {"codes": CODE_WAVES, "timing": TIMING_WAVES, "taps": TAP_WAVES, "lines": LINES}
+    log = run_converter(converter_deck(name, sine_inputs(), trim, ctrim, stop, waves,
                                        current_measures(first, last, by_block=True), stop_on_forced_reset=True,
                                        by_block=True), WORK / name, name)
     folder = WORK / name
@@ -84,7 +92,8 @@ def segment(index, trim, ctrim):
     taps = tap_delays(folder, name, edges)
     arms = arm_margins(folder, name, edges)
     currents = values(log, ["ivdd_a", "iib_a"] + [f"iblock_{block}_a" for block in BLOCKS.values()], name)
-    return read_code_stream(folder, name, edges), timing, taps, currents, arms
+    lines = line_changes(folder, name, edge(edges[0]), edge(edges[-1]))
+    return read_code_stream(folder, name, edges), timing, taps, currents, arms, lines
 
 
 def dc_points(trim, ctrim):
@@ -108,7 +117,7 @@ rn sn vinn 100
 CAPTURE_HOLD = 1.0e-9                         # capclk's fall after the next edge at tt (pins)
 
 
-def logic_power(codes, captures):
+def logic_power(index, codes, captures):
     """A conversion with no capture clock (None) leaves the logic's inputs still."""
     clk, cap = [(0.0, 0.0)], [(0.0, 0.0)]
     data = {name: [(0.0, 0.0)] for name in ("therm2", "therm1", "therm0", "sar3", "sar2", "sar1", "sar0")}
@@ -148,8 +157,9 @@ echo "idvdd_a = $&q_i"
 .end
 """
     deck = f'conv logic power\n.include "{HEADER}"\n.include "{STDCELLS}"\n.include "{LOGIC}"\n' + body
-    log = run(deck, WORK / "logic", "logic")
-    return -values(log, ["idvdd_a"], "logic")["idvdd_a"] * DVDD
+    name = f"logic{index}"
+    log = run(deck, WORK / name, name)
+    return -values(log, ["idvdd_a"], name)["idvdd_a"] * DVDD
 
 
 def ideal_code(volts):
@@ -162,15 +172,13 @@ def main():
     found = shared_search()
     found.report()
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        jobs = [pool.submit(segment, index, found.trim, found.ctrim) for index in range(SEGMENTS)]
+        sine = pool.submit(sine_record, found.trim, found.ctrim)
         dc = pool.submit(dc_points, found.trim, found.ctrim)
-        results = [job.result() for job in jobs]
+        stream, timing, taps, currents, arms, lines = sine.result()
         plus, minus = dc.result()
 
-    timing = [pair for result in results for pair in result[1]]
-    stream = [pair for result in results for pair in result[0]]
-    ianalog = -np.mean([result[3]["ivdd_a"] for result in results])
-    ibias = -np.mean([result[3]["iib_a"] for result in results])
+    ianalog = -currents["ivdd_a"]
+    ibias = -currents["iib_a"]
     present = [pair for pair in timing if None not in pair]
     if present:
         done_latest, _ = largest([done for done, _ in present])
@@ -179,21 +187,24 @@ def main():
         print(f"done_latest_ns = {done_latest * 1e9:.3f}")
         print(f"capture_latest_ns = {capture_latest * 1e9:.3f}")
         print(f"capture_margin_ns = {margin * 1e9:.3f}")
-    arms = [arm for result in results for arm in result[4] if arm is not None]
+    arms = [arm for arm in arms if arm is not None]
     if arms:
         print(f"arm_margin_ns = {min(arms) * 1e9:.3f}")
-    print_taps("tap_", results[0][2][0], results[-1][2][1])
-    drift, _ = largest([abs(last[tap] - first[tap]) / first[tap] * 100
-                        for _, _, ((_, first), (_, last)), _, _ in results for tap in first])
-    print(f"tap_segment_change_worst_pct = {drift:.3f}")
+    print_taps("tap_", *taps)
+    print(f"ramp_line_change_mv = {lines[0]:.3f}")
+    print(f"cascode_line_change_mv = {lines[1]:.3f}")
     for label, got in (("plus", plus), ("minus", minus)):
         code, valid = got[-1]
         print(f"dc_{label} = {code}" if valid else f"dc_{label}: code {code} with valid low")
     print("codes: " + " ".join(str(code) if valid else f"({code})" for code, valid in stream))
     codes = [code for code, _ in stream]
-    plogic = logic_power(codes, [capture for _, capture in timing])
-    blocks = {block: np.mean([result[3][f"iblock_{block}_a"] for result in results]) * VDD
-              for block in BLOCKS.values()}
+    captures = [capture for _, capture in timing]
+    size = N // LOGIC_RUNS
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        pieces = [pool.submit(logic_power, index, codes[index * size:(index + 1) * size],
+                              captures[index * size:(index + 1) * size]) for index in range(LOGIC_RUNS)]
+        plogic = np.mean([piece.result() for piece in pieces])
+    blocks = {block: currents[f"iblock_{block}_a"] * VDD for block in BLOCKS.values()}
     for block, power in blocks.items():
         print(f"power_{block}_mw = {power * 1e3:.4f}")
     print(f"power_ibias_mw = {ibias * VDD * 1e3:.4f}")
