@@ -31,7 +31,7 @@ xrm vbn_ramp vbp_r vdd vdd sg13_lv_pmos w=0.5u l=0.5u      $ 1:5
 xrd1 vbn_ramp vbn_ramp rd1 vss bias_sink7
 xrd2 rd1 vbn_ramp rd2 vss bias_sink7
 xrd3 rd2 vbn_ramp vss vss bias_sink7
-xcr vbn_ramp vss cap_cmim w=18u l=18u                      $ 0.5 pF against the sinks' kicks
+xcr vbn_ramp vss cap_cmim w=36.5u l=36.5u                  $ 2 pF: a kick left by the charge balance stays under 1 mV
 xrc dc vbp_r vdd vdd sg13_lv_pmos w=0.5u l=0.5u            $ 1:5
 xrcs vcas vss dc vdd sg13_lv_pmos w=1u l=0.13u            $ always on: 45 fF at 1 uA would take 40 ns
 xcc1 vcas vcas cc1 vss sg13_lv_nmos w=0.15u l=8u           $ five in series at a fifth of the current
@@ -39,7 +39,7 @@ xcc2 cc1 vcas cc2 vss sg13_lv_nmos w=0.15u l=8u
 xcc3 cc2 vcas cc3 vss sg13_lv_nmos w=0.15u l=8u
 xcc4 cc3 vcas cc4 vss sg13_lv_nmos w=0.15u l=8u
 xcc5 cc4 vcas vss vss sg13_lv_nmos w=0.15u l=8u
-xcv vcas vss cap_cmim w=18u l=18u                         $ 0.5 pF
+xcv vcas vss cap_cmim w=36.5u l=36.5u                     $ 2 pF
 .ends bias
 
 .subckt bias_lines ibias ctrim2 ctrim1 ctrim0 vbn_sdt vbn_crs vbp_d vdd vss
