@@ -14,7 +14,7 @@ from jontra_meas import records  # noqa: E402
 from jontra_meas.edges import first_rising, rising  # noqa: E402
 from jontra_meas.ngspice import SimulationError, run  # noqa: E402
 
-TRIM, CTRIM = 10, 5                           # conv's search result at tt
+TRIM, CTRIM = 9, 5                            # conv's search result at tt
 LEVELS = (0.38, -0.38, 0.3, -0.3, 0.0, 0.2)   # differential, V; one conversion each from FIRST_CONVERSION on
 SOURCE = 50                                   # ohm, each input
 LOAD = "5f"                                   # on each code and valid pin, beside a kit inverter
