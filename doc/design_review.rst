@@ -147,8 +147,8 @@ named with ``signoff sim`` at the corner given.
    * - F8
      - fatal
      - conv never finished within its time limit in CI.
-     - Four segments of sixteen conversions from the operating point, the bias nodes held for the first 2 ns, and the time step from the convergence check (time_step.md).
-     - A segment of the second cut took about 20 CPU-minutes at tt at reltol 1e-4; at reltol 2e-4 about 13. conv and wake at one corner share one trim search, and the step decks stop each run after the decision they judge. The CI run of the second cut still timed out at 120 minutes; the converter decks now keep trtol at 7, and sarsteps places its probes by the comparators' decision time, 25 runs a mismatch sample in place of 38 to 40 (bench_cpu.md, step_bench_search.md). CI still needs about twice its 30 minutes (pending: ci-time).
+     - One record of 64 conversions from the operating point (four restarted segments of sixteen until T9), the bias nodes held for the first 2 ns, and the time step from the convergence check (time_step.md).
+     - A segment of the second cut took about 20 CPU-minutes at tt at reltol 1e-4; at reltol 2e-4 about 13. conv and wake at one corner share one trim search, and the step decks stop each run after the decision they judge. The CI run of the second cut still timed out at 120 minutes; the converter decks now keep trtol at 7, and sarsteps places its probes by the comparators' decision time, 25 runs a mismatch sample in place of 38 to 40 (bench_cpu.md, step_bench_search.md). CI still needs more than twice its 30 minutes; the record alone takes about 45 CPU-minutes a corner (pending: ci-time).
    * - F9
      - serious
      - One segment drew 1.19 mW before the logic.
@@ -163,7 +163,7 @@ named with ``signoff sim`` at the corner given.
 Review of the third cut and of the plan's third revision
 --------------------------------------------------------
 
-A reading of the third cut's netlists, benches and CI logs found T1 to T7 (T8 came later), and a review of
+A reading of the third cut's netlists, benches and CI logs found T1 to T7 (T8 and T9 came later), and a review of
 the plan's third revision (its Matching and Budgets sections) found V1 to V5. T3 to T6, the
 front end's timing, power, ss and CI's time, belong to the converter's next step and are not
 listed here yet. Figures are from the schematic, tt, unless they say otherwise.
@@ -197,6 +197,11 @@ listed here yet. Figures are from the schematic, tt, unless they say otherwise.
      - At tt, synthesised logic gave wrong codes: clk flip-flops read capclk registers through gates within 0.63 ns.
      - clk flip-flops read the sequencer's held levels.
      - pins, tt: 0 of 6 codes wrong (3 before); flow slack +0.094 ns (ctrl_capture_transfer.md).
+   * - T9
+     - serious
+     - The ramp line dipped 15 mV at the safe state's end and recovered over hundreds of ns; gain fell within a record.
+     - Balance NMOS on clamp_b; 2 pF lines.
+     - conv record: vbn_ramp -0.22 mV at ff, was 6.88 (vtc_line_release_dip.md).
    * - V1
      - fatal
      - With the Matching table's sizes the cells and comparators need at least 0.70 mW against the TDC's 0.50 mW.
