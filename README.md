@@ -1,6 +1,6 @@
 # Jontra
 
-Jontra is a 6-bit, 200 MS/s two-step time-domain ADC in IHP SG13G2, built from 1.2 V lv MOS and cap_cmim. It digitises a processor's supply droop, so it sleeps most of the time and wakes around workload transitions. The input is sampled on two capacitors, each capacitor is discharged by a matched NMOS current sink, and an edge latch fires on each side when its ramp crosses a detector's threshold. The time between the two edges is the input, 25 ps a code. A two-bit flash on a coarse line of selective delay tuning (SDT) cells picks one of four 400 ps bins, a residue edge selector passes the two edges that bracket the residue, and a four-stage SAR TDC of SDT cells resolves it to 25 ps. The control logic is synthesisable SystemVerilog.
+Jontra is a 6-bit, 200 MS/s two-step time-domain ADC in IHP SG13G2, built from 1.2 V lv MOS and cap_cmim. It digitises a processor's supply droop, so it sleeps most of the time and wakes around workload transitions. The input is sampled on two capacitors, each capacitor is discharged by a matched NMOS current sink, and an edge latch fires on each side when its ramp crosses a detector's threshold. The input common mode is 0.85 V. The time between the two edges is the input, 25 ps a code. A two-bit flash on a coarse line of selective delay tuning (SDT) cells picks one of four 400 ps bins, a residue edge selector passes the two edges that bracket the residue, and a four-stage SAR TDC of SDT cells resolves it to 25 ps. The control logic is synthesisable SystemVerilog.
 
 ```
  clk  pd        trim[3:0] ctrim[2:0]   ibias
@@ -25,7 +25,7 @@ Every figure comes from the schematic (no block is drawn yet), nominal unless a 
 | Row of the specification | Limit | Figure now | Run |
 |---|---|---|---|
 | SNDR at typical | at least 33 dB | 34.47 dB (trim 9, ctrim 5; HD3 -55.4 dBc, SFDR 42.2 dB), one record of 64 conversions from the converter's start | conv, tt |
-| SNDR at every corner | at least 31 dB | 34.47 dB at tt, 33.23 dB at ff (trim 6, ctrim 6; HD3 -42.0 dBc, SFDR 42.0 dB); at ss the trim search finds trim 10 and ctrim 2, but done comes after the next edge, so conv stops at the first forced reset | conv |
+| SNDR at every corner | at least 31 dB | 34.47 dB at tt, 33.23 dB at ff (trim 6, ctrim 6; HD3 -42.0 dBc, SFDR 42.0 dB); at ss the trim search finds trim 10 and ctrim 2, but done comes after the next edge, so conv stops at the first forced reset. At 1.08 V conversions are lost at tt and ff (100 C) as at ss. At ff, 1.32 V and -20 C the capture clock is not cleared after each edge, and most conversions are lost. tt at 1.32 V and -20 C converts every code. The other crossings have not been run (hand runs of the whole converter with stepped DC inputs, outside CI, on the circuit before the ramp line's charge balance) | conv |
 | Power at typical | at most 1 mW | 1.28 mW (1.14 analog with ibias, 0.15 logic) | conv, tt |
 | Wake-up | at most 50 ns | 17.4 ns at tt and at ff (settled codes 46 and 47); at ss the reference run loses its done, as conv does | wake |
 | Power-down current at ff | at most 10 uA | 9.09 uA | pdcur, ff |
