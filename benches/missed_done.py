@@ -12,7 +12,7 @@ from jontra_meas.edges import first_rising  # noqa: E402
 from jontra_meas.ngspice import SimulationError, run  # noqa: E402
 from jontra_meas.recovery import containing, high_intervals, period_of, settled_from  # noqa: E402
 
-TRIM, CTRIM = 11, 4                  # fixed codes near tt's search result; the search costs 20 CPU-minutes
+TRIM, CTRIM = 11, 4                  # fixed codes within two of tt's search result; the search costs 20 CPU-minutes
 VIN = 0.19                           # wake's DC point, code 47 ideal, away from a bin edge
 LOST = FIRST_CONVERSION + 3          # three conversions complete before: a warm-up and two that must agree
 LAST = LOST + 4                      # the first conversion that can recover, and one more
