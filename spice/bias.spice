@@ -31,7 +31,7 @@ xrm vbn_ramp vbp_r vdd vdd sg13_lv_pmos w=0.5u l=0.5u      $ 1:5
 xrd1 vbn_ramp vbn_ramp rd1 vss bias_sink7
 xrd2 rd1 vbn_ramp rd2 vss bias_sink7
 xrd3 rd2 vbn_ramp vss vss bias_sink7
-xcr vbn_ramp vss cap_cmim w=36.5u l=36.5u                  $ 2 pF: a kick left by the charge balance stays under 1 mV
+xcr vbn_ramp vss cap_cmim w=36.5u l=36.5u                  $ 2 pF: a quarter of what the charge balance leaves
 xrc dc vbp_r vdd vdd sg13_lv_pmos w=0.5u l=0.5u            $ 1:5
 xrcs vcas vss dc vdd sg13_lv_pmos w=1u l=0.13u            $ always on: 45 fF at 1 uA would take 40 ns
 xcc1 vcas vcas cc1 vss sg13_lv_nmos w=0.15u l=8u           $ five in series at a fifth of the current

@@ -9,7 +9,7 @@ xr4 clamp_b clamp vss vss sg13_lv_nmos w=0.5u l=0.13u
 * line charge balance
 * When clamp_b rises, the channels of the sinks and cascodes form and draw their charge
 * from vbn_ramp and vcas, whose diodes take hundreds of ns to restore it. These two lose
-* their channels at the same edge and hand the same charge back.
+* their channels at the same edge and hand that charge back, exactly at tt.
 xbr clamp_b vbn_ramp clamp_b vss sg13_lv_nmos w=2.8u l=0.5u  $ sink's length, so it tracks their overdrive
 xbc clamp_b vcas clamp_b vss sg13_lv_nmos w=3.75u l=0.13u
 
