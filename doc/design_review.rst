@@ -163,7 +163,7 @@ named with ``signoff sim`` at the corner given.
 Review of the third cut and of the plan's third revision
 --------------------------------------------------------
 
-A reading of the third cut's netlists, benches and CI logs found T1 to T7 (T8 and T9 came later), and a review of
+A reading of the third cut's netlists, benches and CI logs found T1 to T7 (T8 to T10 came later), and a review of
 the plan's third revision (its Matching and Budgets sections) found V1 to V5. T3 to T6, the
 front end's timing, power, ss and CI's time, belong to the converter's next step and are not
 listed here yet. Figures are from the schematic, tt, unless they say otherwise.
@@ -202,6 +202,11 @@ listed here yet. Figures are from the schematic, tt, unless they say otherwise.
      - The ramp line dipped 15 mV at the safe state's end and recovered over hundreds of ns; gain fell within a record.
      - Balance NMOS on clamp_b; 2 pF lines.
      - conv record: vbn_ramp -0.22 mV at ff, was 6.88 (vtc_line_release_dip.md).
+   * - T10
+     - serious
+     - At ff, 1.08 V 100 C and 1.32 V -20 C, capclk stays high, so valid stays high on a stale code; the docs said lost.
+     - Docs corrected; circuit open.
+     - pins by hand at both: one code, valid high.
    * - V1
      - fatal
      - With the Matching table's sizes the cells and comparators need at least 0.70 mW against the TDC's 0.50 mW.
