@@ -59,7 +59,7 @@ The converter fits its conversions within the period at tt and ff, but its done 
 
 ## Setting up and running
 
-The project needs the `signoff` command, which judges every figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. The last whole CI run, `bash .ci/run` on a fresh clone of commit 2c37b69 with an empty HOME and the shared lock beside it, took 67 minutes on this machine's 8 cores (its CPU time was not counted) and ended `SIGNOFF OPEN`: lock and faults passed (both planted faults caught), and every failing row stood in `signoff/pending`. ngspice 45 with the Icarus co-simulation library, Icarus Verilog, Yosys with read_slang, OpenROAD and KLayout, OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3.11 with venv must be installed; the Makefile makes its own venv with numpy, scipy and pytest in `build/venv`.
+The project needs the `signoff` command, which judges every figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. The last two whole CI runs, `bash .ci/run` on fresh clones of commits 2c37b69 and e8804d6 (whose change is to documents only) with an empty HOME and the shared lock beside them, each took 67 minutes on this machine's 8 cores (their CPU time was not counted) and ended `SIGNOFF OPEN`: lock and faults passed (both planted faults caught), and every failing row stood in `signoff/pending`. ngspice 45 with the Icarus co-simulation library, Icarus Verilog, Yosys with read_slang, OpenROAD and KLayout, OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3.11 with venv must be installed; the Makefile makes its own venv with numpy, scipy and pytest in `build/venv`.
 
 On a fresh clone, the main job and the tests are:
 
