@@ -206,7 +206,7 @@ listed here yet. Figures are from the schematic, tt, unless they say otherwise.
      - serious
      - At ff, 1.08 V 100 C and 1.32 V -20 C, capclk stays high, so valid stays high on a stale code; the docs said lost.
      - Docs corrected; circuit open.
-     - pins by hand at both: one code, valid high.
+     - pins by hand at both: one code, valid high (capclk_stuck_crossings.md).
    * - V1
      - fatal
      - With the Matching table's sizes the cells and comparators need at least 0.70 mW against the TDC's 0.50 mW.

@@ -25,7 +25,7 @@ Every figure comes from the schematic (no block is drawn yet), nominal unless a 
 | Row of the specification | Limit | Figure now | Run |
 |---|---|---|---|
 | SNDR at typical | at least 33 dB | 34.47 dB (trim 9, ctrim 5; HD3 -55.4 dBc, SFDR 42.2 dB), one record of 64 conversions from the converter's start | conv, tt |
-| SNDR at every corner | at least 31 dB | 34.47 dB at tt, 33.23 dB at ff (trim 6, ctrim 6; HD3 -42.0 dBc, SFDR 42.0 dB); at ss the trim search finds trim 10 and ctrim 2, but done comes after the next edge, so conv stops at the first forced reset. At 1.08 V and 100 C conversions are lost at tt, as at the ss corner, and tt at 1.32 V and -20 C converts every code (hand runs of the whole converter with stepped DC inputs, outside CI, on the circuit before the ramp line's charge balance). At ff, at 1.08 V and 100 C and at 1.32 V and -20 C, the capture clock stays high after its first rise, so valid stays high and code repeats one stale value (pins run by hand at those supplies and temperatures with trim 6 and ctrim 6, outside CI, on the circuit of commit ed309b9). The other crossings have not been run | conv |
+| SNDR at every corner | at least 31 dB | 34.47 dB at tt, 33.23 dB at ff (trim 6, ctrim 6; HD3 -42.0 dBc, SFDR 42.0 dB); at ss the trim search finds trim 10 and ctrim 2, but done comes after the next edge, so conv stops at the first forced reset. At 1.08 V and 100 C conversions are lost at tt, as at the ss corner, and tt at 1.32 V and -20 C converts every code (hand runs of the whole converter with stepped DC inputs, outside CI, schematic, on the circuit before the ramp line's charge balance). At ff, at 1.08 V and 100 C and at 1.32 V and -20 C, the capture clock stays high after its first rise, so valid stays high and code repeats one stale value (pins run by hand at those supplies and temperatures with trim 6 and ctrim 6, outside CI, schematic, on the circuit of commit ed309b9). The other crossings have not been run | conv |
 | Power at typical | at most 1 mW | 1.28 mW (1.14 analog with ibias, 0.15 logic) | conv, tt |
 | Wake-up | at most 50 ns | 17.4 ns at tt and at ff (settled codes 46 and 47); at ss the reference run loses its done, as conv does | wake |
 | Power-down current at ff | at most 10 uA | 9.09 uA | pdcur, ff |
